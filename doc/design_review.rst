@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed by reading and hand calculation before design work started. Each finding is kept below with the fix that was made and the run or test that covers it. Figures come from ``signoff run signoff/dolmen_rx.toml`` on 2026-12-24, on the schematic, unless another run is named.
+
+1. Findings
+-----------
+
+The table lists every finding, whether it is covered now, and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A resistor-set or high-impedance d2 gives about 32 dB of LNA gain, a mixer-limited IIP3 and a W3 sweep with no maximum.
+     - blocks gain, IIP3 and the sizing
+     - d2 is loaded by Ld (0.7 nH, Q of 8) and by M3's input. W3 is swept at a fixed 3 mA and the maximum lies inside the sweep, near 200 to 250 um (250 um chosen).
+     - Covered. gm_sizing (gain_shortfall_db 0.05 dB, curve in gm_sizing.png). lna_gain prints the gain to M3's gate: 15.8 dB at tt, 13.9 dB at ss_hot, 14.5 dB at ff_cold.
+   * - R2
+     - A terminated LO input lets the LO path's noise reach the IF at twice the source's share.
+     - blocks noise_figure
+     - The LO input is unterminated. The switches are 0.3 um long and see 0.87 V or more. The LO path is AC-coupled, so its DC gain is zero.
+     - Partly covered. lo_step adds a 1 mV step at lo_in on the whole receiver: the IF moves by 0.05 mV or less once settled at every corner. The noise share waits for the model.
+   * - R3
+     - A 40 fF MIM alone moves the loopback coupling by 3.2 dB over the corners.
+     - blocks the loopback row
+     - C_inj is 59 fF in series with about 650 ohm of res_high_po and the switch, and the locked goals hold every corner within 2 dB of tt.
+     - Covered at the corners. loopback: -23.7 dB at tt, rise 0.60 dB, fall 0.54 dB. The split resistor and capacitor crossings are in section 2.
+   * - R4
+     - An extracted core with one device per finger makes each transient 12 to 28 minutes.
+     - blocks CI time
+     - Each transient holds 3 CPU minutes. The schematic's conv_gain takes 44 s.
+     - Waits for the drawn core.
+   * - R5
+     - ``.noise`` at 105 C gives the source its noise at 378 K, which reads the noise figure low.
+     - misleads noise_figure
+     - Every ``.noise`` deck makes the source resistor noiseless and adds 4 k 290 K Rs in the figure.
+     - Covered in lna_sizing and injector_nf. The model's pad test waits for the model.
+   * - R6
+     - The first corner set never ran the largest and smallest I R drops, and the IF common mode could not hold.
+     - costs headroom and LO swing
+     - The corners pair ss_hot with res high. conv_gain prints the IF DC, the LO swing and the least M3 Vds.
+     - Covered at the corners. IF DC 1.35 V at ss_hot, least M3 Vds 0.41 V (ss_hot), LO swing 0.87 V (ss_cold). The crossings are in section 2.
+   * - R7
+     - A cascoded replica with M2's gate at vdd sits in triode, M3's replica sits at the wrong drain voltage, and the coils' series loss takes current.
+     - costs the mirror budget and widens the spread
+     - vb_cas is its own line. The replicas carry N times the coils' loss in their sources, M3's replica drain is held a switch Vgs below vdd, and every replica copies its device's finger width.
+     - Covered. bias: 7.2% or less for M1 and M3 at every corner at the corner supply, 1.62 V and 1.98 V.
+   * - R8
+     - The model's formula and the gain script could read several dB off, and a 20 ns window held 48.98 LO periods.
+     - model_gain and the gain row
+     - gain.py divides by the measured port amplitude, and every window must hold whole periods.
+     - Covered by tests/test_gain.py (2/pi from ideal switching, a mismatched port, a truncated window). The model's formula waits for the model.
+   * - R9
+     - In a single-balanced mixer the LO at the IF is set by the topology, so the mismatch run prints one number.
+     - minor
+     - The row stays. The bench also prints the IF offset and the twice-LO line per sample.
+     - Covered. feedthrough: -23.0 to -21.9 dBV over 20 samples, with the offset and twice-LO line of each.
+   * - R10
+     - A drawn core configuration has no locked limits file of its name.
+     - none
+     - Not a fault.
+     - Waits for signoff/rx_core.toml.

@@ -1,0 +1,17 @@
+* ------------------------------------------------------------------------------
+* coil.spice    lumped coil, Q of 8 at 2.45 GHz, and coil values
+* ------------------------------------------------------------------------------
+
+* coil values
+.param ind_lg  = 7.25n
+.param ind_ls  = 0.683n
+.param ind_ld  = 0.7n
+.param ind_lsm = 1.5n
+
+.subckt coil a b ind=1n
+
+* series loss carries DC too
+Lcoil  a    mid  {ind}
+Rloss  mid  b    {6.2831853*2.45e9*ind/8}
+
+.ends coil

@@ -1,0 +1,32 @@
+* ------------------------------------------------------------------------------
+* switch_pair.spice    mixer switching pair with resistor loads
+* ------------------------------------------------------------------------------
+
+.subckt switch_pair tail lo_p lo_n if_p if_n vdd vss
+
+* switches, eight fingers each for an ABBA common centroid
+XM4   if_n  lo_p  tail  vss  sky130_fd_pr__nfet_01v8  w=32  l=0.3  nf=8  ad=4.64 as=5.8 pd=34.3 ps=42.9  $ L=0.3 for flicker, W for tail headroom at ss_hot
+XM5   if_p  lo_n  tail  vss  sky130_fd_pr__nfet_01v8  w=32  l=0.3  nf=8  ad=4.64 as=5.8 pd=34.3 ps=42.9
+
+* loads, five 600 ohm units a side (head 115 ohm each)
+XRLp1 vdd   if_p  vss  sky130_fd_pr__res_high_po  w=2.85  l=4
+XRLp2 vdd   if_p  vss  sky130_fd_pr__res_high_po  w=2.85  l=4
+XRLp3 vdd   if_p  vss  sky130_fd_pr__res_high_po  w=2.85  l=4
+XRLp4 vdd   if_p  vss  sky130_fd_pr__res_high_po  w=2.85  l=4
+XRLp5 vdd   if_p  vss  sky130_fd_pr__res_high_po  w=2.85  l=4
+XRLn1 vdd   if_n  vss  sky130_fd_pr__res_high_po  w=2.85  l=4
+XRLn2 vdd   if_n  vss  sky130_fd_pr__res_high_po  w=2.85  l=4
+XRLn3 vdd   if_n  vss  sky130_fd_pr__res_high_po  w=2.85  l=4
+XRLn4 vdd   if_n  vss  sky130_fd_pr__res_high_po  w=2.85  l=4
+XRLn5 vdd   if_n  vss  sky130_fd_pr__res_high_po  w=2.85  l=4
+
+* LO filter across the IF, plates swapped for symmetry
+XCf1  if_p  if_n  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
+XCf2  if_n  if_p  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
+
+* wire load, removed once drawn
+Cw1   tail  vss   5f
+Cw2   if_p  vss   10f
+Cw3   if_n  vss   10f
+
+.ends switch_pair
