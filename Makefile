@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: gain test pytest signoff plots clean
+.PHONY: gain test pytest signoff plots crossings clean
 
 # whole receiver at the typical corner
 gain:
@@ -30,6 +30,18 @@ plots:
 	signoff sim signoff/dolmen_rx.toml lna_sizing --corner tt
 	signoff sim signoff/dolmen_rx.toml gm_sizing --corner tt
 	$(PYTHON) doc/plot_sizing.py
+
+# each block's shortest bench once at the crossings, outside CI
+CROSSINGS := ff_hot ss_hot_rlow ss_cold_rhigh ff_cold_rlow ss_hot_split ff_cold_split
+BLOCK_BENCHES := s11 stability bias lo_step injector_nf lna_gain
+
+crossings:
+	@for bench in $(BLOCK_BENCHES); do \
+		for corner in $(CROSSINGS); do \
+			signoff sim signoff/crossings.toml $$bench --corner $$corner \
+				--out build/crossings/$$bench.$$corner | head -1; \
+		done; \
+	done
 
 clean:
 	rm -rf build

@@ -30,8 +30,8 @@ The table lists every finding, whether it is covered now, and what covers it.
    * - R3
      - A 40 fF MIM alone moves the loopback coupling by 3.2 dB over the corners.
      - blocks the loopback row
-     - C_inj is 59 fF in series with about 650 ohm of res_high_po and the switch, and the locked goals hold every corner within 2 dB of tt.
-     - Covered at the corners. loopback: -23.7 dB at tt, rise 0.60 dB, fall 0.54 dB. The split resistor and capacitor crossings are in section 2.
+     - The series resistor of the plan was dropped after case 2 of section 2. The path is a 36 fF MIM behind a 40 ohm switch, and the locked goals hold every corner within 2 dB of tt.
+     - Covered. loopback at the four corners with the goals, and at the crossings and split corners in signoff/crossings.toml (section 2).
    * - R4
      - An extracted core with one device per finger makes each transient 12 to 28 minutes.
      - blocks CI time
@@ -46,7 +46,7 @@ The table lists every finding, whether it is covered now, and what covers it.
      - The first corner set never ran the largest and smallest I R drops, and the IF common mode could not hold.
      - costs headroom and LO swing
      - The corners pair ss_hot with res high. conv_gain prints the IF DC, the LO swing and the least M3 Vds.
-     - Covered at the corners. IF DC 1.35 V at ss_hot, least M3 Vds 0.41 V (ss_hot), LO swing 0.87 V (ss_cold). The crossings are in section 2.
+     - Covered. At the corners the IF DC is 1.35 V at ss_hot, the least M3 Vds 0.41 V (ss_hot) and the LO swing 0.87 V (ss_cold). signoff/crossings.toml holds gain, headroom and LO swing at the crossings, and doc/crossings.rst records each block's shortest bench there.
    * - R7
      - A cascoded replica with M2's gate at vdd sits in triode, M3's replica sits at the wrong drain voltage, and the coils' series loss takes current.
      - costs the mirror budget and widens the spread
@@ -61,9 +61,35 @@ The table lists every finding, whether it is covered now, and what covers it.
      - In a single-balanced mixer the LO at the IF is set by the topology, so the mismatch run prints one number.
      - minor
      - The row stays. The bench also prints the IF offset and the twice-LO line per sample.
-     - Covered. feedthrough: -23.0 to -21.9 dBV over 20 samples, with the offset and twice-LO line of each.
+     - Covered. feedthrough: -22.9 to -21.7 dBV over 20 samples, with the offset and twice-LO line of each.
    * - R10
      - A drawn core configuration has no locked limits file of its name.
      - none
      - Not a fault.
      - Waits for signoff/rx_core.toml.
+
+2. Second review
+----------------
+
+A second reading of the plan raised two cases, both worked here by simulation. Both held for the plan, which ran neither.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The lowest conversion gain is expected at ss, 1.62 V, 105 C with res low, where a low RL meets the slow devices, and no planned run reads the gain there.
+     - could ship a gain under 16 dB
+     - conv_gain runs in CI at the four crossings and the two split corners as well as the four corners, held to 16 dB and to the 6 dB spread. The design reads 16.18 dB there, 0.18 dB above the limit, and the spread over all ten corners is 4.3 dB.
+     - signoff/crossings.toml, rows crossing_gain, crossing_headroom and crossing_lo_swing, goal crossing_spread_db.
+   * - 2
+     - The loopback's series resistor and MIM cancel at every corner of the set, but not when the resistor is high and the MIM low, as silicon allows.
+     - missed the 2 dB window by 0.08 dB (-2.08 dB at ss, 1.62 V, 105 C, res high, cap low)
+     - The injection path is the MIM alone (36 fF, 40 ohm switch). Every corner, crossing and split corner now lies within 1.91 dB of tt.
+     - signoff/crossings.toml, goals crossing_loopback_rise_db and crossing_loopback_fall_db. The note injector_rescap_crossing.md.
+

@@ -41,7 +41,7 @@ XCcn  out_n  lo_n   sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XRsp  vdd    lo_p   vss  sky130_fd_pr__res_high_po  w=0.69  l=5.25        $ 3 kohm
 XRsn  vdd    lo_n   vss  sky130_fd_pr__res_high_po  w=0.69  l=5.25
 
-* wire load, removed once drawn
+* wire load, kept, since the buffer stays schematic
 Cw1   g6     vss    5f
 Cw2   s1     vss    5f
 Cw3   mid_p  vss    5f

@@ -13,7 +13,7 @@ dolmen-rx is a 2.45 GHz receive front end for a Bluetooth-class radio on SKY130.
  iref ──[ bias ]── vb_lna, vb_cas (lna, injector), vb_gm (gm_stage), vb_lo (lo_buffer)
 ```
 
-The LNA works into a low-impedance tank at d2, loaded by the coil's loss and by the transconductor's input, so it gives about 16 dB and the mixer the rest. The input width W1 sits at the minimum of the LNA noise figure with the cascode counted, and the transconductor width W3 at the maximum of the gain to its drain at a fixed 3 mA, where its gate loading of the tank is traded against its transconductance. The two curves are in doc/lna_sizing.png and doc/gm_sizing.png.
+The LNA works into a low-impedance tank at d2, loaded by the coil's loss and by the transconductor's input, so it gives about 16 dB and the mixer the rest. The input width W1 sits at the minimum of the LNA noise figure with the cascode counted, and the transconductor width W3 at the maximum of the gain to its drain at a fixed 3 mA, where its gate loading of the tank is traded against its transconductance. The two curves are in doc/lna_sizing.png and doc/gm_sizing.png, drawn by doc/plot_sizing.py from the lna_sizing and gm_sizing runs at tt that `make plots` made on 2026-12-24 (schematic). The noise figure there is the LNA's to d2, referred to a 290 K source.
 
 ## 2. Results
 
@@ -24,18 +24,18 @@ The table gives every row of the specification with its worst figure over the fo
 | Conversion gain, whole circuit at tt | 16 dB or more | 19.9 dB | tt | schematic |
 | Conversion gain, every corner | 16 dB or more | 16.8 dB | ss_cold | schematic |
 | Gain spread over the corners | 6 dB or less | 3.7 dB | 16.8 to 20.5 dB | schematic |
-| S11, 2.40 to 2.48 GHz | -7 dB or better | -19.8 dB | tt | schematic (the row is for the extracted core) |
+| S11, 2.40 to 2.48 GHz | -7 dB or better | -22.7 dB | tt | schematic (the row is for the extracted core) |
 | LNA stability, least mu, 0.1 to 10 GHz | 1 or more | 1.034 | ss_hot | schematic |
 | SSB noise figure | 10 dB or less | not measured | | model, not built |
 | IIP3 | -18 dBm or more | not measured | | model, not built |
 | Model gain against transistors | 1 dB or less | not measured | | model, not built |
-| Loopback coupling at tt | -24 dB by design | -23.7 dB | tt | schematic |
-| Loopback, rise and fall from tt | 2 dB or less | 0.60 dB, 0.54 dB | ff_cold, ss_cold | schematic |
+| Loopback coupling at tt | -24 dB by design | -24.0 dB | tt | schematic |
+| Loopback, rise and fall from tt | 2 dB or less | 1.53 dB, 1.66 dB | ss_hot, ss_cold | schematic |
 | Power at 1.8 V, 27 C, tt | 22 mW or less | 20.9 mW | tt | schematic |
 | LNA width, noise figure over the sweep's least | 0.1 dB or less | 0.00 dB | tt | schematic |
 | Transconductor width, gain below the sweep's most | 0.2 dB or less | 0.05 dB | tt | schematic |
-| Injector's added noise figure (stretch) | 0.3 dB or less | 0.21 dB | ss_hot | schematic |
-| LO feedthrough at the IF, 20 mismatch samples (reported) | none | -23.0 to -21.9 dBV | tt | schematic |
+| Injector's added noise figure (stretch) | 0.3 dB or less | 0.11 dB | ss_hot | schematic |
+| LO feedthrough at the IF, 20 mismatch samples (reported) | none | -22.9 to -21.7 dBV | tt | schematic |
 
 The project holds its own rows as well, taken from the budgets and the design review.
 
@@ -47,6 +47,8 @@ The project holds its own rows as well, taken from the budgets and the design re
 | LNA current change in monitor mode | 1% or less | 0.81% | ss_cold | schematic |
 | LNA gain to M3's gate (printed) | none | 13.9 to 15.8 dB | | schematic |
 | IF shift from a 1 mV LO input step (printed) | none | -0.050 to 0.005 mV | | schematic |
+
+A second configuration, signoff/crossings.toml, holds the conversion gain, M3's headroom, the LO swing and the loopback window at six more corners that the specification's ranges allow: four crossings of supply, temperature and passives, and two split corners where the resistor and the MIM move apart. `signoff run signoff/crossings.toml` on 2026-12-24 passed, with the gain from 16.18 dB (ss, 1.62 V, 105 C, res and cap low) to 20.49 dB and the loopback within 1.91 dB of tt. doc/crossings.rst records these and each block's shortest bench at the crossings.
 
 Rows and parts that are not met or not built yet are listed in signoff/pending, which CI prints.
 
@@ -68,6 +70,6 @@ The repository is laid out as follows.
 | spice/ | one hand-written subcircuit a block, rx_core, rx_top and the coil model with its values |
 | benches/ | ngspice decks and the shared fixture |
 | meas/ | FFT, gain, loopback and feedthrough scripts |
-| signoff/ | the configuration, the copied limits and the pending list |
+| signoff/ | the two configurations, the copied limits and the pending list |
 | tests/ | pytest tests of the measurement scripts |
-| doc/ | design review, design notes and the sizing curves with their script |
+| doc/ | design review, crossing runs, design notes and the sizing curves with their script |

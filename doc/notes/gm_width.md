@@ -14,4 +14,4 @@ M3 is 250 um in 50 fingers, its coupling MIM 4 pF, and the tank MIM 5.45 pF. Gm3
 
 ## 4. Run
 
-gm_sizing at tt (signoff sim): the curve in gm_sizing.png, gain_shortfall_db 0.016 dB. lna_gain at tt: 15.8 dB, gm3_ms 23.6.
+gm_sizing at tt (signoff sim on 2026-12-24): the curve in gm_sizing.png, gain_shortfall_db 0.05 dB. lna_gain at tt: 15.8 dB, gm3_ms 23.6.
