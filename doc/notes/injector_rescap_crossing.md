@@ -2,11 +2,11 @@
 
 ## 1. Observation
 
-With a series res_high_po of about 650 ohm, the injector switch and a 59 fF C_inj, the loopback coupling stayed within 0.6 dB of tt at the four corners, but read -25.78 dB (2.08 dB below tt) with ss devices, 1.62 V, 105 C, res high and cap low, and -21.98 dB (1.72 dB above) with ff devices, 1.98 V, -40 C, res low and cap high.
+With a series res_high_po of about 650 ohm, the injector switch and a 59 fF C_inj, the loopback coupling stayed within 0.6 dB of tt at the four corners, but read -25.78 dB (2.08 dB below tt) with ss devices, 1.62 V, 105 C, res high and cap low, and -21.98 dB (1.72 dB above) with ff devices, 1.98 V, -40 C, res low and cap high. These came from the loopback bench under signoff sim with the two split corners added in a private configuration, not kept.
 
 ## 2. Cause
 
-The coupling goes as the antenna-side impedance at g1 over the impedance of the injection path, the resistor and C_inj in quadrature. The resistor's and the MIM's tolerances cancel only when they move in opposite directions, as at every corner of the specification's set. The kit's resistor and MIM corners are independent, and when the resistor rises and the MIM falls both terms of the path impedance grow. The resistor's temperature coefficient and the switch's on-resistance at 1.62 V and 105 C add to it. A trial with 420 ohm and a 4.4 um MIM still gave 2.0 dB at the same crossing.
+The coupling goes as the antenna-side impedance at g1 over the impedance of the injection path, the resistor and C_inj in quadrature. The resistor's and the MIM's tolerances cancel only when they move in opposite directions, as at every corner of the specification's set. The kit's resistor and MIM corners are independent, and when the resistor rises and the MIM falls both terms of the path impedance grow. The resistor's temperature coefficient and the switch's on-resistance at 1.62 V and 105 C add to it. A trial with 420 ohm and a 4.4 um MIM, run the same way on a private copy of the injector that was not kept, still gave 2.0 dB at the same crossing.
 
 ## 3. Fix
 

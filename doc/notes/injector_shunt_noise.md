@@ -7,3 +7,5 @@
 **Fix.** The shunt is 20 um in four fingers and C_inj is 59 fF (MIM 5.3 um square). The series resistor (2.85 um by 4.39 um, about 650 ohm) and the switch then make about 800 ohm against 1.09 kohm for 1/(omega C_inj), which still keeps the four corners within 1.4 dB of tt in coupling.
 
 **Run.** The injector_nf bench under signoff at the four corners gives 0.15 dB at tt, 0.17 dB at ss_cold, 0.24 dB at ss_hot and 0.10 dB at ff_cold.
+
+The MIM later became 36 fF with no series resistor, for the split corners (see injector_rescap_crossing.md). In `signoff run signoff/dolmen_rx.toml` on 2026-12-24 the injector then adds 0.08 dB at tt, 0.05 dB at ss_cold, 0.11 dB at ss_hot and 0.07 dB at ff_cold.
