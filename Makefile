@@ -3,19 +3,34 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: gain test pytest signoff plots crossings clean
+.PHONY: gain test pytest gds layout signoff plots crossings clean
 
 # whole receiver at the typical corner
 gain:
 	signoff sim signoff/dolmen_rx.toml conv_gain --corner tt
 
-# measurement tests, then every configuration; the pending list is printed
-test: pytest signoff
+# measurement tests, the drawn core, then every configuration; the pending
+# list is printed
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# drawn core: GDS from the Magic script, Magic's extraction through signoff,
+# and the finger-merged netlist that the models configurations simulate
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds:
+	mkdir -p build
+	$(MAGIC) layout/rx_core.tcl > build/magic.log 2>&1 || { cat build/magic.log; exit 1; }
+	test -s build/gds/rx_core.gds
+
+layout: gds
+	signoff extract signoff/rx_core.toml rx_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/rx_core.spice build/extracted/rx_core_merged.spice
 
 signoff:
 	@status=0; \
@@ -30,6 +45,7 @@ plots:
 	signoff sim signoff/dolmen_rx.toml lna_sizing --corner tt
 	signoff sim signoff/dolmen_rx.toml gm_sizing --corner tt
 	$(PYTHON) doc/plot_sizing.py
+	$(PYTHON_EXE) doc/plot_layout.py
 
 # each block's shortest bench once at the crossings, outside CI
 CROSSINGS := ff_hot ss_hot_rlow ss_cold_rhigh ff_cold_rlow ss_hot_split ff_cold_split

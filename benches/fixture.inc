@@ -2,10 +2,12 @@
 * fixture.inc    receiver supply, reference, test bits and loads
 * ------------------------------------------------------------------------------
 
-* receiver levels above the listed blocks
+* receiver levels and blocks, the listed ones taken from the configuration
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/rx_core.spice
 .include $ROOT/spice/rx_top.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/lo_buffer.spice
 
 * supply, 1 ohm series
 vsup    supply    0          {vdd}

@@ -5,7 +5,7 @@
 .subckt gm_stage d2 s3 tail vb_gm vss nf3=50
 
 * coupling from the LNA tank
-XCc    d2    g3    sky130_fd_pr__cap_mim_m3_1  w=45  l=45                          $ 4 pF, about 13 times Cgs3
+XCc    g3    d2    sky130_fd_pr__cap_mim_m3_1  w=45  l=45                          $ 4 pF, about 13 times Cgs3, bottom plate on d2
 
 * gate bias
 XRg    vb_gm g3   vss  sky130_fd_pr__res_high_po  w=0.35  l=24                     $ about 24 kohm

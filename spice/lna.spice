@@ -5,7 +5,7 @@
 .subckt lna rf_g g1 s1 d2 vb_lna vb_cas vdd vss nf1=100 nf2=40 ctank=5.45p
 
 * input DC block
-XCin   rf_g  g1    sky130_fd_pr__cap_mim_m3_1  w=50  l=50                            $ 5 pF, 13 ohm at 2.45 GHz, tuned out by Lg
+XCin   g1    rf_g  sky130_fd_pr__cap_mim_m3_1  w=50  l=50                            $ 5 pF, 13 ohm at 2.45 GHz, tuned out by Lg, bottom plate on the pad side
 
 * gate bias
 XRg    vb_lna g1  vss  sky130_fd_pr__res_high_po  w=0.35  l=24                     $ about 24 kohm, well above the 50 ohm input
@@ -23,7 +23,7 @@ XCcas  vb_cas vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30                       
 XCt    d2    vdd   sky130_fd_pr__cap_mim_m3_1  w={sqrt(ctank*5e14)}  l={sqrt(ctank*5e14)}
 
 * supply decoupling
-XCdec  vdd   vss   sky130_fd_pr__cap_mim_m3_1  w=50  l=50                          $ 5 pF
+XCdec  vss   vdd   sky130_fd_pr__cap_mim_m3_1  w=50  l=50                          $ 5 pF, bottom plate shared with the tank's on vdd
 
 * wire load, removed once drawn
 Cwg    g1    vss   20f
