@@ -6,7 +6,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: gain test pytest gds layout signoff plots crossings clean
+.PHONY: gain test pytest gds layout signoff plots crossings corners clean
 
 # whole receiver at the typical corner
 gain:
@@ -58,6 +58,10 @@ crossings:
 				--out build/crossings/$$bench.$$corner | head -1; \
 		done; \
 	done
+
+# conversion gain and loopback at all 64 sweep corners and tt, outside CI
+corners:
+	$(PYTHON) meas/corners.py --jobs 4
 
 clean:
 	rm -rf build

@@ -1,6 +1,12 @@
-gm_sizing: antenna port to transconductor drain over the M3 width, at fixed M3 current
+gm_sizing: antenna port to transconductor drain over the M3 width, at fixed M3 current, on the block schematics
 
 .include $ROOT/spice/coil.spice
+
+* The widths are swept, so the core's blocks run from their own schematics
+* here, not from the drawn core.
+.include $ROOT/spice/lna.spice
+.include $ROOT/spice/gm_stage.spice
+.include $ROOT/spice/switch_pair.spice
 .param nf3_sweep=50 rep_fingers=5 ctank_sweep=5.44p
 
 * ------------------------------------------------------------------------------

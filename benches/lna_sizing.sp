@@ -1,6 +1,12 @@
-lna_sizing: LNA noise figure over the input width, input retuned at each width
+lna_sizing: LNA noise figure over the input width, input retuned at each width, on the block schematics
 
 .include $ROOT/spice/coil.spice
+
+* The widths are swept, so the core's blocks run from their own schematics
+* here, not from the drawn core.
+.include $ROOT/spice/lna.spice
+.include $ROOT/spice/gm_stage.spice
+.include $ROOT/spice/switch_pair.spice
 .param nf1_sweep=100 nf2_sweep=40 lg_sweep=7.25n ls_sweep=0.683n
 
 * ------------------------------------------------------------------------------

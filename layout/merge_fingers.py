@@ -2,20 +2,18 @@
 # merge_fingers.py    extracted core with parallel fingers merged
 # ------------------------------------------------------------------------------
 #
-# Magic writes one MOSFET a finger and one MIM a unit. Fingers that share gate,
-# body, model, length and finger width and whose drain and source join the
-# same two nets become one device with nf fingers, and MIM units on the same
-# two nets become one MIM of the summed area. Parasitic capacitors, resistors
+# Magic writes one MOSFET a finger. Fingers that share gate, body, model,
+# length and finger width and whose drain and source join the same two nets
+# become one device with nf fingers. MIM units stay apart, because the kit's
+# MIM model adds its edge term to each unit. Parasitic capacitors, resistors
 # and every other line pass through unchanged, so the capacitance is Magic's.
 
 import argparse
-import math
 import re
 import sys
 from collections import OrderedDict
 
 MOSFETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
-MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 def parameters(words):
@@ -44,7 +42,6 @@ def join_lines(lines):
 
 def merge(lines):
     mosfets = OrderedDict()
-    mims = OrderedDict()
     body = []
     inside = False
     header = footer = None
@@ -81,13 +78,6 @@ def merge(lines):
                 group["perimeters"][node] = group["perimeters"].get(node, 0.0) + number(values.get(perimeter, "0"))
             continue
 
-        if words[0][0] in "Xx" and len(words) >= 4 and words[3] == MIM:
-            top, bottom = words[1:3]
-            values = parameters(words[4:])
-            key = (top, bottom)
-            mims[key] = mims.get(key, 0.0) + number(values["w"]) * number(values["l"])
-            continue
-
         body.append(line)
 
     if header is None or footer is None:
@@ -110,9 +100,6 @@ def merge(lines):
         out.append(f"XM{index} {drain} {gate} {source} {bulk} {model} "
                    f"w={finger_width * fingers:.6g} l={length:.6g} nf={fingers} "
                    f"ad={drain_area:.6g} as={source_area:.6g} pd={drain_perimeter:.6g} ps={source_perimeter:.6g}")
-    for index, ((top, bottom), area) in enumerate(mims.items()):
-        side = math.sqrt(area)
-        out.append(f"XC{index} {top} {bottom} {MIM} w={side:.6g} l={side:.6g}")
     out.extend(body)
     out.append(footer)
     return out, sum(group["fingers"] for group in mosfets.values()), len(mosfets)

@@ -32,7 +32,7 @@ XCcas  vb_cas vss    sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 * LNA replica, M1 and M2 over 25.7, with 25.7 times the loss of Ls
 XM2r   nlna   vb_cas m1r_d  vss  sky130_fd_pr__nfet_01v8  w=10  l=0.15 nf=2  ad=1.45 as=2.9  pd=10.6 ps=21.2   $ M2's 5 um fingers
 XM1r   m1r_d  nlna   m1r_s  vss  sky130_fd_pr__nfet_01v8  w=19.44 l=0.15 nf=4 ad=2.82 as=4.23 pd=20.6 ps=30.9
-XRs1   m1r_s  vss    vss    sky130_fd_pr__res_high_po  w=20  l=0.76                 $ 33.7 ohm
+XRs1   m1r_s  vss    vss    sky130_fd_pr__res_high_po  w=20  l=0.41                 $ 27.2 ohm
 XRl1   nlna   vb_lna vss    sky130_fd_pr__res_high_po  w=5.73  l=2                 $ 190 ohm, so the monitor's load moves M1 by under 1%
 XCl1   vb_lna vss    sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 

@@ -22,14 +22,14 @@ XM8   s1     vb_lo  vss  vss  sky130_fd_pr__nfet_01v8  w=16  l=0.5   nf=8   ad=2
 XR1p  vdd    mid_p  vss  sky130_fd_pr__res_high_po  w=1.41  l=4.43         $ 1.3 kohm with the head
 XR1n  vdd    mid_n  vss  sky130_fd_pr__res_high_po  w=1.41  l=4.43
 
-* second stage, differential in, 30 reference copies
+* second stage, differential in, 38 reference copies
 * M11 leaves saturation at ss_hot, where I R is highest, and limits its own
 * current. That keeps M9 and M10 steering instead of both sitting in triode.
 XM9   out_n  mid_p  s2   vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=8   ad=3.48 as=4.35 pd=26.3 ps=32.9
 XM10  out_p  mid_n  s2   vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=8   ad=3.48 as=4.35 pd=26.3 ps=32.9
-XM11  s2     vb_lo  vss  vss  sky130_fd_pr__nfet_01v8  w=60  l=0.5   nf=30  ad=8.7 as=9.28 pd=68.7 ps=73.3
-XR2p  vdd    out_p  vss  sky130_fd_pr__res_high_po  w=1.41  l=2.48         $ 850 ohm with the head
-XR2n  vdd    out_n  vss  sky130_fd_pr__res_high_po  w=1.41  l=2.48
+XM11  s2     vb_lo  vss  vss  sky130_fd_pr__nfet_01v8  w=76  l=0.5   nf=38  ad=11.0 as=11.6 pd=87.0 ps=91.6
+XR2p  vdd    out_p  vss  sky130_fd_pr__res_high_po  w=1.41  l=1.75         $ 680 ohm with the head
+XR2n  vdd    out_n  vss  sky130_fd_pr__res_high_po  w=1.41  l=1.75
 
 * coupling to the switch gates
 * The gates return to vdd so that M3 keeps 0.3 V at ss_hot. They peak up to

@@ -46,10 +46,10 @@ def test_swapped_fingers_become_one_device():
     assert merged["XM1"][2] == "vdd"
 
 
-def test_mim_units_add_by_area():
+def test_mim_units_stay_apart():
     lines, _, _ = merge_fingers.merge(CASE.read_text().splitlines(True))
-    mim = values(devices(lines)["XC0"])
-    assert float(mim["w"]) * float(mim["l"]) == pytest.approx(500.0, rel=1e-5)
+    assert "X3 a vss sky130_fd_pr__cap_mim_m3_1 l=20 w=20" in lines
+    assert "X4 a vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10" in lines
 
 
 def test_other_lines_pass_through():

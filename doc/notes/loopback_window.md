@@ -1,0 +1,30 @@
+# Loopback window over the 64-corner sweep
+
+## 1. Observation
+
+The 64-corner sweep gave the loopback coupling a fall of 2.13 dB from tt at ff, 1.62 V, 105 C, res low and cap low, and a rise of 1.59 dB at ss, 1.98 V, 105 C, res high and cap high, against -24.01 dB at tt. The limit is 2 dB and the aim 1.8 dB either way.
+
+## 2. Cause
+
+The coupling follows C_inj, and a 4.12 um MIM moves by +16.5% and -15.4% at the cap corners, because the kit's corner moves its edge (dw) as well as its area. With tt devices the cap corners alone gave -1.67 dB and +1.48 dB (an ac copy of the loopback bench, which reads g1 in both modes, agreed with the loopback bench's fall and rise to 0.02 dB). That is 3.15 dB of the 3.6 dB that the aim allows, and it is lopsided in dB. The ff devices take a further 0.2 to 0.5 dB off, through M1's input (its fT and Cgs set the real part and the tuning at g1), while ss devices add up to 0.2 dB.
+
+## 3. Attempts
+
+None of these was kept, because none brought the fall under 1.8 dB with tt near -24 dB.
+
+| Attempt | tt (dB) | Fall (dB) | Rise (dB) | Cost |
+|---|---|---|---|---|
+| first circuit, Lg 7.25 nH, Ls 0.683 nH | -24.07 | 2.14 | 1.59 | |
+| Ls 0.85 nH | -23.74 | 2.09 | 1.59 | LNA gain -1.1 dB |
+| Lg 7.75 nH, Ls 0.85 nH | -23.00 | 2.03 | 1.53 | LNA gain -1.4 dB, S11 -19.2 dB |
+| Lg 8.75 nH, Ls 1.2 nH | -21.35 | 1.85 | 1.46 | LNA gain -3.7 dB, tt 2.7 dB off |
+| Ls 0.55 nH (kept for gain) | -24.38 | 2.19 | 1.59 | |
+| vb_cas raised 0.18 V (resistor under the cascode diodes) | -24.03 | 2.05 | 1.61 | |
+| M1 and M3 currents +10% | -23.97 | 2.16 | 1.59 | |
+| C_inj as two 5.8 um MIMs in series (drawn core) | -24.32 | | | cap corners -1.56 dB and +1.39 dB |
+
+The table is from the ac copy of the bench at tt and at the two corners named above. A larger Lg detunes the input, which lowers the share of M1's fT in the coupling, but the level at tt moves with it. Bias changes move M1's fT by a few percent and the coupling by under 0.1 dB. Two MIMs in series each have a smaller edge share, which narrows the cap corners by 0.2 dB, but the middle node has no DC path and, once drawn, a bottom-plate capacitance of its own.
+
+## 4. Status
+
+The window stays near its first value. With Ls of 0.55 nH, kept for the gain, the sweep gives -24.37 dB at tt, a fall of 2.16 dB at ff_v162_t105_rlow_clow and a rise of 1.62 dB at ss_v198_tm40_rhigh_chigh, so six corners (all ff with cap low) are past the specification's 2 dB. The injector is part of the drawn core, so the remaining lever is C_inj itself, a MIM whose edge share is small enough for the cap corners alone to leave room for the ff devices. The row is unmet, and the figures are in the crossing runs document, section 6.
