@@ -48,7 +48,7 @@ plots:
 	$(PYTHON_EXE) doc/plot_layout.py
 
 # each block's shortest bench once at the crossings, outside CI
-CROSSINGS := ff_hot ss_hot_rlow ss_cold_rhigh ff_cold_rlow ss_hot_split ff_cold_split
+CROSSINGS := $(shell sed -n 's/^name *= *"\([a-z0-9_]*_v[0-9]*_.*\)"/\1/p' signoff/crossings.toml)
 BLOCK_BENCHES := s11 stability bias lo_step injector_nf lna_gain
 
 crossings:
@@ -59,9 +59,11 @@ crossings:
 		done; \
 	done
 
-# conversion gain and loopback at all 64 sweep corners and tt, outside CI
+# conversion gain and loopback at all 64 sweep corners and tt, then the
+# blocks' short benches there, outside CI
 corners:
 	$(PYTHON) meas/corners.py --jobs 4
+	$(PYTHON) meas/corners.py --jobs 4 --benches s11,stability,bias,injector_nf --table blocks.csv
 
 clean:
 	rm -rf build

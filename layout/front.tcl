@@ -115,6 +115,7 @@ proc draw_front {} {
     set cas_w   30.0
     set dec_w   25.0
     set inj_w   4.12
+    set inj_l   5.85
 
     set cinx2   [expr {$xcin + 2 * ($cin_w + 1.86) + 1.5}]
     set xm      [expr {ceil($cinx2 + 5.0)}]
@@ -482,11 +483,11 @@ proc draw_front {} {
     # ------------------------------------------------------------------------
 
     set cinj_x [expr {32.4 + ($inj_w + 1.86) / 2.0}]
-    set cinj_y [expr {2.5 + ($inj_w + 0.4) / 2.0}]
+    set cinj_y [expr {2.5 + ($inj_l + 0.4) / 2.0}]
     box [apply $snap 32.4]um 2.5um [apply $snap 32.4]um 2.5um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcinj w $inj_w l $inj_w
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcinj w $inj_w l $inj_l
     set tx1 [expr {$cinj_x - $inj_w / 2.0 - 0.535}]
-    set edge [expr {$cinj_y + $inj_w / 2.0}]
+    set edge [expr {$cinj_y + $inj_l / 2.0}]
     apply $rect $snap metal4 $tx1 [expr {$edge - 1.0}] [expr {$tx1 + 2.5}] [expr {$edge + 1.9}]
     apply $rect $snap via4 [expr {$tx1 + 0.3}] [expr {$edge + 0.41}] [expr {$tx1 + 2.2}] [expr {$edge + 1.59}]
     apply $rect $snap metal5 $tx1 [expr {$edge + 0.1}] [expr {$xcin + 0.6}] [expr {$edge + 1.9}]

@@ -23,14 +23,26 @@ PASSIVES     = ["low", "high"]
 TYPICAL = {"name": "tt", "process": "tt", "vdd": 1.80, "temp": 27}
 
 FIGURES = {
-    "conv_gain": ["gain_db", "m3_vds_v", "lo_swing_v"],
-    "loopback":  ["coupling_db"],
+    "conv_gain":   ["gain_db", "m3_vds_v", "lo_swing_v"],
+    "loopback":    ["coupling_db"],
+    "s11":         ["s11_db"],
+    "stability":   ["mu_min"],
+    "bias":        ["mirror_error_pct", "mon_shift_pct"],
+    "injector_nf": ["nf_added_db"],
 }
+
+# worst of each block figure: the greatest, or the least where marked
+BLOCK_WORST = [
+    ("s11_db",           max, "worst S11",              "dB"),
+    ("mu_min",           min, "least mu",               ""),
+    ("mirror_error_pct", max, "greatest mirror error",  "%"),
+    ("mon_shift_pct",    max, "greatest monitor shift", "%"),
+    ("nf_added_db",      max, "greatest injector NF",   "dB"),
+]
 
 HEADER_KEYS = ["kind", "kit"]
 
-COLUMNS = ["corner", "process", "vdd_v", "temp_c", "res", "cap",
-           "gain_db", "m3_vds_v", "lo_swing_v", "coupling_db", "coupling_rel_db", "failures"]
+CORNER_COLUMNS = ["corner", "process", "vdd_v", "temp_c", "res", "cap"]
 
 
 class SweepError(ValueError):
@@ -112,6 +124,8 @@ def sweep_config(source_path, benches):
     lines += [f"{key:<4} = {toml_value(source[key])}" for key in HEADER_KEYS]
     lines += [""] + toml_table("[models]", source["models"])
     lines += [""] + toml_table("[library]", source["library"]) + [""]
+    for cell in source.get("cell", []):
+        lines += toml_table("[[cell]]", cell) + [""]
 
     lines += ruled("Corners")
     for corner in sweep_corners():
@@ -240,21 +254,27 @@ def summary(figures, relative, benches):
             ("loopback fall from tt", "dB", worst_or_none(relative, min)),
             ("loopback rise from tt", "dB", worst_or_none(relative, max)),
         ]
+    swept = [name for bench in benches for name in FIGURES[bench]]
+    for name, pick, label, unit in BLOCK_WORST:
+        if name in swept:
+            rows.append((label, unit, worst_or_none(column(name), pick)))
     return rows
 
 
-def write_table(path, corners, figures, relative, failures):
+def write_table(path, corners, figures, relative, failures, benches):
     by_name = {corner["name"]: corner for corner in sweep_corners()}
+    names = [name for bench in benches for name in FIGURES[bench]]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
+        writer.writerow(CORNER_COLUMNS + names + (["coupling_rel_db"] if "loopback" in benches else []) + ["failures"])
         for name in corners:
             corner = by_name[name]
             values = figures[name]
             row = [name, corner["process"], corner["vdd"], corner["temp"],
                    corner.get("res", "typical"), corner.get("cap", "typical")]
-            row += [values.get(figure, "") for figure in ["gain_db", "m3_vds_v", "lo_swing_v", "coupling_db"]]
-            row += [f"{relative[name]:.4f}" if name in relative else ""]
+            row += [values.get(figure, "") for figure in names]
+            if "loopback" in benches:
+                row += [f"{relative[name]:.4f}" if name in relative else ""]
             row += ["; ".join(failures[name])]
             writer.writerow(row)
 
@@ -270,6 +290,7 @@ def main():
     parser.add_argument("--out", default="build/corners", help="folder for the configuration, runs and table")
     parser.add_argument("--jobs", type=int, default=4, help="parallel signoff sim runs")
     parser.add_argument("--benches", default="conv_gain,loopback")
+    parser.add_argument("--table", default="corners.csv", help="name of the table in the out folder")
     parser.add_argument("--corners", help="only these corners, with commas between them")
     args = parser.parse_args()
 
@@ -301,8 +322,8 @@ def main():
     figures, failures = run_sweep(config.relative_to(ROOT), names, benches, runs, args.jobs)
     relative = relative_loopback(figures, failures) if "loopback" in benches else {}
 
-    table = out / "corners.csv"
-    write_table(table, names, figures, relative, failures)
+    table = out / args.table
+    write_table(table, names, figures, relative, failures, benches)
 
     print(f"{len(names)} corners, table in {table.relative_to(ROOT)}")
     for label, unit, (corner, value) in summary(figures, relative, benches):

@@ -13,7 +13,7 @@ XMn1   pref   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=5   l=1    nf=1  ad=
 XMp0   pref   pref   vdd    vdd  sky130_fd_pr__pfet_01v8  w=80  l=1    nf=8  ad=11.6 as=14.5 pd=82.3 ps=102.9   $ 10 um fingers, 6.25 uA each
 
 * branch sources, in 5 um fingers of the reference
-XMp1   nlna   pref   vdd    vdd  sky130_fd_pr__pfet_01v8  w=280 l=1    nf=28 ad=40.6 as=43.5 pd=288.1 ps=308.7   $ 175 uA, M1 over 25.7
+XMp1   nlna   pref   vdd    vdd  sky130_fd_pr__pfet_01v8  w=270 l=1    nf=27 ad=37.7 as=40.6 pd=267.5 ps=288.1   $ 168.75 uA, M1 over 25.7 less 3.6%, which centres its error over the corners
 XMp2   nsw    pref   vdd    vdd  sky130_fd_pr__pfet_01v8  w=270 l=1    nf=27 ad=37.7 as=40.6 pd=267.5 ps=288.1   $ 168.75 uA, M3 over 25.3 and the level shift
 XMp3   ncas   pref   vdd    vdd  sky130_fd_pr__pfet_01v8  w=40  l=1    nf=4  ad=5.8 as=8.7 pd=41.2 ps=61.7   $ 25 uA
 XMp4   nlo    pref   vdd    vdd  sky130_fd_pr__pfet_01v8  w=160 l=1    nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2   $ 100 uA

@@ -14,9 +14,4 @@ XRg    vb_gm g3   vss  sky130_fd_pr__res_high_po  w=0.35  l=24                  
 XM3    tail  g3    s3    vss  sky130_fd_pr__nfet_01v8  w={5*nf3}  l=0.15  nf={nf3}
 +                   ad={0.725*nf3} as={0.725*nf3} pd={5.29*nf3} ps={5.29*nf3}
 
-* wire load, removed once drawn
-Cwg    g3    vss   30f
-Cws    s3    vss   20f
-Cwt    tail  vss   20f
-
 .ends gm_stage

@@ -20,19 +20,10 @@ XMsp   sw_out  loop_b     test_in  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  
 XMsh   sw_out  loop_b     vss     vss  sky130_fd_pr__nfet_01v8  w=20   l=0.15  nf=4  ad=2.9    as=2.9    pd=21.16  ps=21.16  $ about 40 ohm, whose noise reaches g1 through C_inj
 
 * coupler
-XCinj  g1  sw_out  sky130_fd_pr__cap_mim_m3_1  w=4.12  l=4.12                         $ 36 fF, -24 dB at tt, bottom plate on the switched node
+XCinj  g1  sw_out  sky130_fd_pr__cap_mim_m3_1  w=4.12  l=5.85                         $ 50 fF, -24 dB at tt, bottom plate on the switched node
 
 * bias monitor gate
 XMon   mon     test_mon   vb_lna  vss  sky130_fd_pr__nfet_01v8  w=20   l=0.15  nf=2  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ weak inversion at ss, 1.62 V and -40 C
 XMop   mon     mon_b      vb_lna  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-
-* wire load, removed once drawn
-Cwti   test_in  vss  5f
-Cwso   sw_out   vss  3f
-Cwg    g1       vss  3f
-Cwlb   loop_b   vss  3f
-Cwmb   mon_b    vss  2f
-Cwv    vb_lna   vss  5f
-Cwm    mon      vss  10f
 
 .ends injector

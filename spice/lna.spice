@@ -25,10 +25,4 @@ XCt    d2    vdd   sky130_fd_pr__cap_mim_m3_1  w={sqrt(ctank*5e14)}  l={sqrt(cta
 * supply decoupling
 XCdec  vss   vdd   sky130_fd_pr__cap_mim_m3_1  w=50  l=50                          $ 5 pF, bottom plate shared with the tank's on vdd
 
-* wire load, removed once drawn
-Cwg    g1    vss   20f
-Cws    s1    vss   20f
-Cwm    mid   vss   10f
-Cwd    d2    vss   30f
-
 .ends lna

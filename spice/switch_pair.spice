@@ -24,9 +24,4 @@ XRLn5 vdd   if_n  vss  sky130_fd_pr__res_high_po  w=2.85  l=4
 XCf1  if_p  if_n  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
 XCf2  if_n  if_p  sky130_fd_pr__cap_mim_m3_1  w=20  l=20
 
-* wire load, removed once drawn
-Cw1   tail  vss   5f
-Cw2   if_p  vss   10f
-Cw3   if_n  vss   10f
-
 .ends switch_pair

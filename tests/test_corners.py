@@ -35,6 +35,10 @@ def test_generated_config_mirrors_source():
     assert "no_liberty" in text
     assert 'schematic = "spice/{cell}.spice"' in text
 
+    # the drawn core keeps its layout and extraction in the sweep
+    assert text.count("[[cell]]") == 1
+    assert 'extracted = "build/extracted/rx_core_merged.spice"' in text
+
 
 # ------------------------------------------------------------------------------
 # Printed figures
@@ -149,3 +153,19 @@ def test_failed_run_is_listed_and_has_no_figure(monkeypatch, tmp_path, returncod
     assert figures["tt"] == {}
     assert len(failures["tt"]) == 1
     assert failures["tt"][0].startswith("conv_gain: ")
+
+
+def test_block_figures_pick_their_own_worst():
+    figures = {
+        "tt":    {"s11_db": -17.0, "mu_min": 1.04, "mirror_error_pct": 4.0},
+        "other": {"s11_db": -15.0, "mu_min": 1.02, "mirror_error_pct": 7.0},
+    }
+    rows = {label: found for label, _, found in corners.summary(figures, {}, ["s11", "stability", "bias"])}
+    assert rows["worst S11"] == ("other", -15.0)
+    assert rows["least mu"] == ("other", 1.02)
+    assert rows["greatest mirror error"] == ("other", 7.0)
+
+    swapped = {"tt": figures["other"], "other": figures["tt"]}
+    rows = {label: found for label, _, found in corners.summary(swapped, {}, ["s11", "stability", "bias"])}
+    assert rows["worst S11"] == ("tt", -15.0)
+    assert rows["least mu"] == ("tt", 1.02)

@@ -29,3 +29,7 @@ The first row comes from lna_gain at all 65 corners with each corner's mixer ter
 The kept set holds the specification's 16 dB at every corner and its 6 dB spread, with the highest corner 0.05 dB under 22 dB. It misses the 16.5 dB aim by 0.40 dB at ff_v162_t105_rlow_chigh and the 5.5 dB spread by 0.35 dB. Outside the drawn core nothing more was found: more current does not help at the lowest corner, and any coil that adds gain adds as much or more at the highest.
 
 Within the drawn core, the 2.7 pF tank MIM met both aims at the twenty-one corners tried (S11 -20.2 dB at tt, least mu 1.031, mirror error 7.1% at the specification's four corners, injector 0.11 dB, power 21.70 mW and the LNA width at its optimum), but it moves the best transconductor width to 150 um, and at that width the spread it saved comes back. It is not proposed as it stands. The joint sizing of M3 with a smaller tank MIM, with Lsm and the load resistors in the same search, is the open route to the aims.
+
+## 5. On the drawn core
+
+Once the core was drawn, the sweep moved to its extraction, with Lg of 5.8 nH, Ld of 0.64 nH, C_inj of 50 fF and M1's feed 3.6% lower (notes on the input retune and on the mirror error). `make corners` on 2026-12-24 gives 16.32 dB at ff_v162_t105_rlow_clow and 22.25 dB at ff_cold, a spread of 5.93 dB. Two corners lie under 16.5 dB (the other is ff_v162_t105_rlow_chigh, 16.46 dB). Raising vb_cas by 0.19 V (M1's drain-source voltage from 0.35 V to 0.54 V at the lowest corner) added only 0.04 dB to the LNA there, so the cascode's headroom is not the lever. The 16.5 dB and 5.5 dB aims remain unmet, with the specification's 16 dB and 6 dB held at every corner. The 20 mismatch samples at the lowest corner range from 16.03 to 16.48 dB.
