@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before design work started. Each finding is kept below with the fix that was made and the run or test that covers it. Figures come from ``signoff run signoff/dolmen_rx.toml`` on 2026-12-24, on the schematic, unless another run is named.
+The plan was reviewed by reading and hand calculation before design work started. Each finding is kept below with the fix that was made and the run or test that covers it. Figures come from ``signoff run signoff/dolmen_rx.toml`` on 2026-12-24, on the schematic, unless another run is named. Section 3 is from the extracted core.
 
 1. Findings
 -----------
@@ -35,8 +35,8 @@ The table lists every finding, whether it is covered now, and what covers it.
    * - R4
      - An extracted core with one device per finger makes each transient 12 to 28 minutes.
      - blocks CI time
-     - Each transient holds 3 CPU minutes. The schematic's conv_gain takes 44 s.
-     - Waits for the drawn core.
+     - Each transient holds 3 CPU minutes. The core is simulated from Magic's extraction with its parallel fingers merged (15 MOSFETs in place of 224), given through signoff's extracted key.
+     - Covered. conv_gain at ss, 1.62 V, -40 C, res and cap low takes 29.8 s of CPU on the merged netlist and 150 s on Magic's own (note on the merged extraction).
    * - R5
      - ``.noise`` at 105 C gives the source its noise at 378 K, which reads the noise figure low.
      - misleads noise_figure
@@ -66,7 +66,7 @@ The table lists every finding, whether it is covered now, and what covers it.
      - A drawn core configuration has no locked limits file of its name.
      - none
      - Not a fault.
-     - Waits for signoff/rx_core.toml.
+     - Covered. signoff/rx_core.toml passes, and its lock check notes that its limits are its own.
 
 2. Second review
 ----------------
@@ -93,3 +93,63 @@ A second reading of the plan raised two cases, both worked here by simulation. B
      - The injection path is the MIM alone (36 fF, 40 ohm switch). Every corner, crossing and split corner now lies within 1.91 dB of tt.
      - signoff/crossings.toml, goals crossing_loopback_rise_db and crossing_loopback_fall_db. The note injector_rescap_crossing.md.
 
+
+3. The first circuit
+--------------------
+
+A reading of the first whole circuit found the cases below, which were run on the schematic at the corners named. The fixes were then made and checked on the drawn core's extraction. L3, L5 and L6 wait for the model and the runs that come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The MIM corner moves the gain through the tank, and the CI corners paired it the wrong way: 15.67 dB at ss, 1.62 V, 105 C, res low, cap high.
+     - blocks conv_gain
+     - A sweep of all 64 combinations of process, supply, temperature, res and cap finds each row's worst corner. Ld (0.64 nH on the drawn core) centres the tank between the cap corners at the lowest corner, where they now read 16.46 and 16.32 dB.
+     - ``make corners`` (the crossing runs document, sections 4 to 7). signoff/crossings.toml holds the worst corners on the extracted core.
+   * - L2
+     - Loopback fell 2.00 dB at ff, 1.62 V, -40 C, res high, cap low, and 2.13 dB at ff, 1.62 V, 105 C, res low, cap low in the sweep.
+     - blocks the loopback goal
+     - C_inj is 50 fF on the drawn core, which returns tt to -24.0 dB and narrows the cap corners slightly. The fall is 1.97 dB at ff_v162_t105_rlow_clow and the rise 1.54 dB. Six corners lie past the 1.8 dB aim, and the attempts are recorded in the note on the loopback window.
+     - signoff/crossings.toml, goals crossing_loopback_fall_db and crossing_loopback_rise_db.
+   * - L3
+     - The 3 kohm returns of the switch gates add about 1.6 to the SSB noise factor at ss_hot.
+     - costs the noise_figure margin
+     - Waits for the model, which will carry the term at every corner.
+     - The model's noise shares, not built yet (signoff/pending).
+   * - L4
+     - The least mu, 1.034, lies at the sweep's 10 GHz end, a passive floor.
+     - misleads lna_stability
+     - The stability bench runs on the extracted core and also prints the least mu from 1 to 5 GHz and the frequency of the overall least.
+     - stability: least mu 1.031 at 10 GHz over the four corners, 1.044 or more from 1 to 5 GHz (rows lna_stability_band and lna_stability_where).
+   * - L5
+     - The LO's duty imbalance passes M3's 1 MHz IM2 beat to the IF and gives about 8 mV of IF offset.
+     - misleads iip3 and costs its margin
+     - Waits for the symmetric LO drive and the model's IM2 path. The offset is now printed over mismatch.
+     - feedthrough: mean IF offset 9.67 mV and sigma 1.96 mV over 20 samples at tt (rows if_offset_mean and if_offset_sigma). The two-tone run is not built yet.
+   * - L6
+     - When test_mon rises, vb_lna shares charge with the monitor load, and the gain settles within 0.1 dB only after about 0.6 us.
+     - minor, undocumented mode change
+     - Waits for the mode-change bench and the datasheet.
+     - Not built yet.
+   * - L7
+     - The LO swing, the loopback fall and the gain had little margin for the drawn core's capacitance.
+     - costs margin
+     - The switch gate nets are short (about 9 fF of wiring each). Every core row runs on the extracted core at every corner in CI.
+     - conv_gain, loopback, s11, stability, injector_nf, feedthrough and the mismatch rows on the extracted core. Least LO swing 0.871 V over the sweep (sf_v162_tm40_rlow_clow).
+   * - L8
+     - The skewed process corners are worse for the gain: 15.31 dB at fs, 1.62 V, 105 C, res low, cap high.
+     - blocks conv_gain
+     - The sweep covers ss, ff, sf and fs. On the drawn core fs at that point reads 16.99 dB.
+     - ``make corners`` and the worst corners in signoff/crossings.toml.
+   * - L9
+     - The sweep's least gain was 14.53 dB and its spread 6.52 dB, at fast, hot and low supply.
+     - blocks conv_gain and the spread
+     - The fall comes from gm per unit current at 105 C (the PTAT reference raises the currents 1.26 times while mobility falls), M3's drain voltage at 1.62 V, and the tank at the cap corners. Ls of 0.55 nH, the retuned Ld and a faster LO buffer lift the least gain to 16.32 dB on the drawn core with a spread of 5.93 dB. The 16.5 dB and 5.5 dB aims are not met, and the attempts are recorded in the note on the gain spread attempts.
+     - signoff/crossings.toml (rows crossing_gain and crossing_gain_mismatch, goal crossing_spread_db). The 20 mismatch samples at the least corner range from 16.03 to 16.48 dB.

@@ -1,6 +1,6 @@
 # dolmen-rx
 
-dolmen-rx is a 2.45 GHz receive front end for a Bluetooth-class radio on SKY130. An inductively degenerated cascode LNA drives the transconductor of a single-balanced current-commutating mixer, whose switching pair is driven by a two-stage CML buffer from a 0 dBm bench LO. The output is a differential IF at 2 MHz. A loopback injector couples a tester tone from a test pin into the LNA gate, and a mirror network fed by one PTAT reference current biases every block. The four coils are lumped models with a Q of 8 and lie outside the drawn core.
+dolmen-rx is a 2.45 GHz receive front end for a Bluetooth-class radio on SKY130. An inductively degenerated cascode LNA drives the transconductor of a single-balanced current-commutating mixer, whose switching pair is driven by a two-stage CML buffer from a 0 dBm bench LO. The output is a differential IF at 2 MHz. A loopback injector couples a tester tone from a test pin into the LNA gate, and a mirror network fed by one PTAT reference current biases every block. The four coils are lumped models with a Q of 8 and lie outside the drawn core, which holds the LNA, the transconductor, the switching pair and the injector.
 
 ## 1. Block diagram
 
@@ -13,63 +13,100 @@ dolmen-rx is a 2.45 GHz receive front end for a Bluetooth-class radio on SKY130.
  iref ──[ bias ]── vb_lna, vb_cas (lna, injector), vb_gm (gm_stage), vb_lo (lo_buffer)
 ```
 
-The LNA works into a low-impedance tank at d2, loaded by the coil's loss and by the transconductor's input, so it gives about 16 dB and the mixer the rest. The input width W1 sits at the minimum of the LNA noise figure with the cascode counted, and the transconductor width W3 at the maximum of the gain to its drain at a fixed 3 mA, where its gate loading of the tank is traded against its transconductance. The two curves are in doc/lna_sizing.png and doc/gm_sizing.png, drawn by doc/plot_sizing.py from the lna_sizing and gm_sizing runs at tt that `make plots` made on 2026-12-24 (schematic). The noise figure there is the LNA's to d2, referred to a 290 K source.
+The LNA works into a low-impedance tank at d2, loaded by the coil's loss and by the transconductor's input, so it gives about 17 dB to M3's gate at tt on the drawn core and the mixer the rest. The input width W1 sits at the minimum of the LNA noise figure with the cascode counted, and the transconductor width W3 at the maximum of the gain to its drain at a fixed 3 mA, where its gate loading of the tank is traded against its transconductance. The two curves are in doc/lna_sizing.png and doc/gm_sizing.png, drawn by doc/plot_sizing.py from the lna_sizing and gm_sizing runs at tt that `make plots` made on 2026-12-24 (schematic). The noise figure there is the LNA's to d2, referred to a 290 K source.
 
-## 2. Results
+## 2. Layout
 
-The table gives every row of the specification with its worst figure over the four corners (tt; ss_cold ss 1.62 V -40 C res and cap low; ss_hot ss 1.62 V 105 C res and cap high; ff_cold ff 1.98 V -40 C res and cap high). All figures come from the schematic with estimated wire loads, from `signoff run signoff/dolmen_rx.toml` on 2026-12-24. Nothing is drawn or extracted yet, and the model does not exist yet.
+The core, rx_core, is drawn in Magic by layout/rx_core.tcl from the kit's device generators, in two halves. The front half (layout/front.tcl) holds M1 (100 fingers of 5 um, gates contacted at both ends) with its cascode above it under the tank MIM, each in a guard ring, the input, bypass, tank and decoupling MIMs, and the injector in one row. The mixer half (layout/mixer.tcl) holds M3 beside its coupling MIM, the switching pair as one row of 16 fingers in ABBAABBA order with a dummy at each end inside its own guard ring, the load resistors and the IF MIMs. The halves join through a 3 um d2 stub and the supply rails. The core measures 293.5 um by 86.9 um.
+
+![rx_core](doc/rx_core_layout.png)
+
+The picture is drawn by doc/plot_layout.py from the GDS that `make layout` built on 2026-12-24. Each MIM's bottom plate sits on the node that tolerates its capacitance to the substrate, as the following table gives.
+
+| MIM | Top plate | Bottom plate |
+|---|---|---|
+| Cin, 5 pF | g1 | rf_g, beside the pad's own capacitance |
+| Ct, 5.45 pF | d2 | vdd |
+| Cdec, 5 pF | vss | vdd |
+| Ccas, 1.8 pF | vb_cas | vss |
+| Cc, 4 pF | g3 | d2, inside the tank |
+| C_inj, 50 fF | g1 | sw_out, the switched node |
+| IF filter, two 0.8 pF | if_p, if_n | if_n, if_p |
+
+`make layout` writes the GDS to build/gds/, has signoff extract it, and merges the extraction's parallel fingers into build/extracted/rx_core_merged.spice, which the models configurations simulate through the `extracted` key. Magic's netlist holds 224 MOSFETs and the merged one 15, with the same 109 wiring capacitors, and a conv_gain transient of the receiver takes 29.8 s of CPU on the merged netlist against 150 s on Magic's own (the design note on the merged extraction).
+
+## 3. Results
+
+The table gives every row of the specification with its worst figure over the specification's four corners (tt; ss_cold ss 1.62 V -40 C res and cap low; ss_hot ss 1.62 V 105 C res and cap high; ff_cold ff 1.98 V -40 C res and cap high). The core rows run on the extracted core, with the LO buffer and the bias network on their schematics, from `signoff run signoff/dolmen_rx.toml` on 2026-12-24. The two sizing rows run on the block schematics, since they sweep the widths. The model does not exist yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Conversion gain, whole circuit at tt | 16 dB or more | 19.9 dB | tt | schematic |
-| Conversion gain, every corner | 16 dB or more | 16.8 dB | ss_cold | schematic |
-| Gain spread over the corners | 6 dB or less | 3.7 dB | 16.8 to 20.5 dB | schematic |
-| S11, 2.40 to 2.48 GHz | -7 dB or better | -22.7 dB | tt | schematic (the row is for the extracted core) |
-| LNA stability, least mu, 0.1 to 10 GHz | 1 or more | 1.034 | ss_hot | schematic |
+| Conversion gain, whole circuit at tt | 16 dB or more | 20.9 dB | tt | extracted core |
+| Conversion gain, every corner | 16 dB or more | 17.1 dB | ss_cold | extracted core |
+| Gain spread over the corners | 6 dB or less | 5.1 dB | 17.1 to 22.3 dB | extracted core |
+| S11, 2.40 to 2.48 GHz | -7 dB or better | -13.0 dB | ss_cold | extracted core |
+| LNA stability, least mu, 0.1 to 10 GHz | 1 or more | 1.031 | ss_hot, at 10 GHz | extracted core |
 | SSB noise figure | 10 dB or less | not measured | | model, not built |
 | IIP3 | -18 dBm or more | not measured | | model, not built |
 | Model gain against transistors | 1 dB or less | not measured | | model, not built |
-| Loopback coupling at tt | -24 dB by design | -24.0 dB | tt | schematic |
-| Loopback, rise and fall from tt | 2 dB or less | 1.53 dB, 1.66 dB | ss_hot, ss_cold | schematic |
-| Power at 1.8 V, 27 C, tt | 22 mW or less | 20.9 mW | tt | schematic |
-| LNA width, noise figure over the sweep's least | 0.1 dB or less | 0.00 dB | tt | schematic |
-| Transconductor width, gain below the sweep's most | 0.2 dB or less | 0.05 dB | tt | schematic |
-| Injector's added noise figure (stretch) | 0.3 dB or less | 0.11 dB | ss_hot | schematic |
-| LO feedthrough at the IF, 20 mismatch samples (reported) | none | -22.9 to -21.7 dBV | tt | schematic |
+| Loopback coupling at tt | -24 dB by design | -24.0 dB | tt | extracted core |
+| Loopback, rise and fall from tt | 2 dB or less | 1.46 dB, 1.51 dB | ss_hot, ss_cold | extracted core |
+| Power at 1.8 V, 27 C, tt | 22 mW or less | 21.5 mW | tt | extracted core |
+| LNA width, noise figure over the sweep's least | 0.1 dB or less | 0.00 dB | tt | block schematics |
+| Transconductor width, gain below the sweep's most | 0.2 dB or less | 0.03 dB | tt | block schematics |
+| Injector's added noise figure (stretch) | 0.3 dB or less | 0.09 dB | ss_hot | block schematics |
+| LO feedthrough at the IF, 20 mismatch samples (reported) | none | -23.1 to -22.0 dBV | tt | extracted core |
 
-The project holds its own rows as well, taken from the budgets and the design review.
+The highest gain, 22.25 dB at ff_cold, lies over the printed 22 dB of the gain_top row, which gates nothing. The project holds its own rows as well, taken from the budgets and the design review, from the same run.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Mirror error of M1 and M3, corner supply, 1.62 V and 1.98 V | 10% or less | 7.2% | ff_cold | schematic |
-| LO at the switch gates, smaller differential peak | 0.8 V or more | 0.87 V | ss_cold | schematic |
-| Least M3 drain-source voltage | 0.3 V or more | 0.41 V | ss_hot | schematic |
-| LNA current change in monitor mode | 1% or less | 0.81% | ss_cold | schematic |
-| LNA gain to M3's gate (printed) | none | 13.9 to 15.8 dB | | schematic |
-| IF shift from a 1 mV LO input step (printed) | none | -0.050 to 0.005 mV | | schematic |
+| Mirror error of M1 and M3, corner supply, 1.62 V and 1.98 V | 10% or less | 7.0% | ff_cold | extracted core |
+| Mirror error over 20 mismatch samples, mean and three sigma (printed) | 10% | -0.4% to 17.1% | tt | extracted core |
+| LO at the switch gates, smaller differential peak | 0.8 V or more | 0.88 V | ss_cold | extracted core |
+| Least M3 drain-source voltage | 0.3 V or more | 0.42 V | ss_hot | extracted core |
+| LNA current change in monitor mode | 1% or less | 0.84% | ss_cold | extracted core |
+| LNA gain to M3's gate (printed) | none | 14.6 to 16.9 dB | | extracted core |
+| Least mu from 1 to 5 GHz (printed) | none | 1.044 | | extracted core |
+| IF offset over 20 mismatch samples, mean and sigma (printed) | none | 9.67 mV, 1.96 mV | tt | extracted core |
+| IF shift from a 1 mV LO input step (printed) | none | -0.050 to 0.005 mV | | extracted core |
 
-A second configuration, signoff/crossings.toml, holds the conversion gain, M3's headroom, the LO swing and the loopback window at six more corners that the specification's ranges allow: four crossings of supply, temperature and passives, and two split corners where the resistor and the MIM move apart. `signoff run signoff/crossings.toml` on 2026-12-24 passed, with the gain from 16.18 dB (ss, 1.62 V, 105 C, res and cap low) to 20.49 dB and the loopback within 1.91 dB of tt. doc/crossings.rst records these and each block's shortest bench at the crossings.
+A second configuration, signoff/crossings.toml, holds the conversion gain, M3's headroom, the LO swing and the loopback window at the worst corner of each row over a sweep of all 64 combinations of process (ss, ff, sf, fs), supply, temperature, res and cap, run on the extracted core by `make corners`. It also holds 20 mismatch samples of the gain at the corner of least gain, every one at 16 dB or more. `signoff run signoff/crossings.toml` on 2026-12-24 passed with the following figures.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Conversion gain, sweep's worst corners | 16 dB or more | 16.32 dB | ff_v162_t105_rlow_clow | extracted core |
+| Conversion gain, 20 mismatch samples there | 16 dB or more | 16.03 dB | sample 14 | extracted core |
+| Gain spread | 6 dB or less | 5.93 dB | 16.32 to 22.25 dB | extracted core |
+| Loopback, rise and fall from tt | 2 dB or less | 1.53 dB, 1.97 dB | ss_v198_t105_rhigh_chigh, ff_v162_t105_rlow_clow | extracted core |
+| Least M3 drain-source voltage | 0.3 V or more | 0.410 V | fs_v162_t105_rhigh_clow | extracted core |
+| LO swing | 0.8 V or more | 0.871 V | sf_v162_tm40_rlow_clow | extracted core |
+
+The drawn core was to keep 0.5 dB over 16 dB at every sweep corner, a spread of about 5.5 dB, the highest gain under 22 dB and the loopback within 1.8 dB of tt. Those margins are not met, and signoff/pending lists them with their best figures. doc/crossings.rst holds the sweep's table, each row's worst corner and each block's short bench at every sweep corner, and the design notes record the attempts. A third configuration, signoff/rx_core.toml (kind analog), holds the drawn core's DRC and LVS and its S11 at tt, ss_hot and ff_cold, and passed on 2026-12-24.
 
 Rows and parts that are not met or not built yet are listed in signoff/pending, which CI prints.
 
-## 3. Use
+## 4. Use
 
-Two commands cover normal work, from the project's root. The first runs the whole receiver at tt and prints its conversion gain. The second runs the tests: the measurement scripts' tests, then `signoff run` on every configuration in signoff/, then the pending list.
+Two commands cover normal work, from the project's root. The first runs the whole receiver at tt and prints its conversion gain. The second runs the tests: the project's own script tests, the drawn core's GDS and extraction, then `signoff run` on every configuration in signoff/, then the pending list.
 
     make gain
     make test
 
-The project needs `signoff`, the sign-off command installed on this machine, along with ngspice and the SKY130 kit under $PDK_ROOT. signoff builds nothing and judges the benches and rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+`make layout` alone rebuilds the GDS and the merged extraction, and `make corners` runs the 64-corner sweep and the blocks' short benches at every sweep corner (about 25 minutes on 8 cores, outside CI).
 
-## 4. Repository
+The project needs `signoff`, the sign-off command installed on this machine, along with ngspice, Magic and the SKY130 kit under $PDK_ROOT. signoff builds nothing and judges the benches, rows, DRC and LVS. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## 5. Repository
 
 The repository is laid out as follows.
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, rx_core, rx_top and the coil model with its values |
-| benches/ | ngspice decks and the shared fixture |
-| meas/ | FFT, gain, loopback and feedthrough scripts |
-| signoff/ | the two configurations, the copied limits and the pending list |
-| tests/ | pytest tests of the measurement scripts |
-| doc/ | design review, crossing runs, design notes and the sizing curves with their script |
+| layout/ | the Magic scripts of the core and the finger-merging script for its extraction |
+| benches/ | ngspice decks and the shared fixtures |
+| meas/ | FFT, gain, loopback, feedthrough and corner-sweep scripts |
+| signoff/ | the three configurations, the copied limits and the pending list |
+| tests/ | pytest tests of the scripts, their cases, and the planted faults |
+| doc/ | design review, crossing runs, design notes, the sizing curves and the layout picture with their scripts |

@@ -14,4 +14,4 @@ Both coils lie outside the drawn core and were retuned on the extracted core. Lg
 
 ## 4. Run
 
-signoff sim of s11, lna_gain and conv_gain on signoff/crossings.toml with the extracted core on 2026-12-24, at tt and the corners named, with the coils set by --at. The whole sweep on the extracted core is in the crossing runs document, section 9.
+signoff sim of s11, lna_gain and conv_gain on signoff/crossings.toml with the extracted core on 2026-12-24, at tt and the corners named, with the coils set by --at. The whole sweep on the extracted core is in the crossing runs document, section 7.
