@@ -227,22 +227,30 @@ proc draw_front {} {
     # MIM arrays
     # ------------------------------------------------------------------------
 
-    # Cin, rf_g on the bottom plate
-    set cin_h [expr {$cin_w + 1.86}]
-    set cin_v [expr {$cin_w + 0.4}]
-    set i 0
-    foreach row {0 1} {
-        foreach col {0 1} {
-            set cx [expr {$xcin + $cin_h / 2.0 + $col * ($cin_h + 1.5)}]
-            set cy [expr {$ycin + $cin_v / 2.0 + $row * ($cin_v + 2.0)}]
-            apply $mim $snap $rect xcin$i $cx $cy $cin_w $cin_w n
-            incr i
+    # 2 x 2 units of w from (x1, y1), bottom plates joined on metal 3 and
+    # top plates on metal 5
+    set quad {{snap rect mim name x1 y1 w} {
+        set h [expr {$w + 1.86}]
+        set v [expr {$w + 0.4}]
+        set i 0
+        foreach row {0 1} {
+            foreach col {0 1} {
+                set cx [expr {$x1 + $h / 2.0 + $col * ($h + 1.5)}]
+                set cy [expr {$y1 + $v / 2.0 + $row * ($v + 2.0)}]
+                apply $mim $snap $rect $name$i $cx $cy $w $w n
+                incr i
+            }
         }
-    }
-    set ciny2 [expr {$ycin + 2 * $cin_v + 2.0}]
-    apply $rect $snap metal3 [expr {$xcin + $cin_h}] $ycin [expr {$xcin + $cin_h + 1.5}] $ciny2
-    apply $rect $snap metal3 $xcin [expr {$ycin + $cin_v}] $cinx2 [expr {$ycin + $cin_v + 2.0}]
-    apply $rect $snap metal5 [expr {$xcin + 0.5}] [expr {$ycin + 0.5}] [expr {$cinx2 - 0.5}] [expr {$ciny2 + 1.7}]
+        set x2 [expr {$x1 + 2 * $h + 1.5}]
+        set y2 [expr {$y1 + 2 * $v + 2.0}]
+        apply $rect $snap metal3 [expr {$x1 + $h}] $y1 [expr {$x1 + $h + 1.5}] $y2
+        apply $rect $snap metal3 $x1 [expr {$y1 + $v}] $x2 [expr {$y1 + $v + 2.0}]
+        apply $rect $snap metal5 [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 + 1.7}]
+        return [list $h $v]
+    }}
+
+    # Cin, rf_g on the bottom plate
+    lassign [apply $quad $snap $rect $mim xcin $xcin $ycin $cin_w] cin_h cin_v
 
     # Ccas, vss on the bottom plate
     set cas_h [expr {$cas_w + 1.86}]
@@ -253,21 +261,7 @@ proc draw_front {} {
         [expr {$xg2 + 1.3}] [expr {$row1 + 0.1}]
 
     # Ct, vdd on the bottom plate
-    set ct_h [expr {$ct_w + 1.86}]
-    set ct_v [expr {$ct_w + 0.4}]
-    set i 0
-    foreach row {0 1} {
-        foreach col {0 1} {
-            set cx [expr {$ctx1 + $ct_h / 2.0 + $col * ($ct_h + 1.5)}]
-            set cy [expr {$row1 + $ct_v / 2.0 + $row * ($ct_v + 2.0)}]
-            apply $mim $snap $rect xct$i $cx $cy $ct_w $ct_w n
-            incr i
-        }
-    }
-    set cty2 [expr {$row1 + 2 * $ct_v + 2.0}]
-    apply $rect $snap metal3 [expr {$ctx1 + $ct_h}] $row1 [expr {$ctx1 + $ct_h + 1.5}] $cty2
-    apply $rect $snap metal3 $ctx1 [expr {$row1 + $ct_v}] $ctx2 [expr {$row1 + $ct_v + 2.0}]
-    apply $rect $snap metal5 [expr {$ctx1 + 0.5}] [expr {$row1 + 0.5}] [expr {$ctx2 - 0.5}] [expr {$cty2 + 1.7}]
+    apply $quad $snap $rect $mim xct $ctx1 $row1 $ct_w
 
     # Cdec, vdd on the bottom plate so that it joins the tank's plate
     set dec_h [expr {$dec_w + 1.86}]
