@@ -93,7 +93,7 @@ Two commands cover normal work, from the project's root. The first runs the whol
     make gain
     make test
 
-`make layout` alone rebuilds the GDS and the merged extraction, and `make corners` runs the 64-corner sweep and the blocks' short benches at every sweep corner (about 25 minutes on 8 cores, outside CI).
+`make layout` alone rebuilds the GDS and the merged extraction, and `make corners` runs the 64-corner sweep and the blocks' short benches at every sweep corner (about half an hour with its four parallel runs, outside CI).
 
 The project needs `signoff`, the sign-off command installed on this machine, along with ngspice, Magic and the SKY130 kit under $PDK_ROOT. signoff builds nothing and judges the benches, rows, DRC and LVS. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
