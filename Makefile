@@ -40,7 +40,7 @@ signoff:
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# datasheet curves from the last sizing runs at tt
+# sizing curves from fresh runs at tt, and the picture of the drawn core
 plots:
 	signoff sim signoff/dolmen_rx.toml lna_sizing --corner tt
 	signoff sim signoff/dolmen_rx.toml gm_sizing --corner tt
@@ -61,7 +61,7 @@ crossings:
 
 # conversion gain and loopback at all 64 sweep corners and tt, then the
 # blocks' short benches there, outside CI
-corners:
+corners: layout
 	$(PYTHON) meas/corners.py --jobs 4
 	$(PYTHON) meas/corners.py --jobs 4 --benches s11,stability,bias,injector_nf --table blocks.csv
 
