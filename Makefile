@@ -41,7 +41,7 @@ signoff:
 	exit $$status
 
 # sizing curves from fresh runs at tt, and the picture of the drawn core
-plots:
+plots: gds
 	signoff sim signoff/dolmen_rx.toml lna_sizing --corner tt
 	signoff sim signoff/dolmen_rx.toml gm_sizing --corner tt
 	$(PYTHON) doc/plot_sizing.py

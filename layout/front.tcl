@@ -152,6 +152,21 @@ proc draw_front {} {
     apply $place $snap xm2 sky130_fd_pr__nfet_01v8 $cx2 $cy2 \
         [list w 5 l 0.15 nf $nf2 topc 1 botc 1 {*}$ring]
 
+    # The generator contacts M1's fingers at alternate ends, since a row of
+    # poly contacts does not fit the finger pitch. Poly bars between the
+    # contact pads join every finger's free end to its neighbours' pads, so
+    # each finger is fed from both ends.
+    set pitch 0.48
+    set first [expr {$cx1 - ($nf1 - 1) / 2.0 * $pitch}]
+    foreach {parity y1 y2} [list 0 [expr {$cy1 - 2.94}] [expr {$cy1 - 2.61}] \
+                                 1 [expr {$cy1 + 2.61}] [expr {$cy1 + 2.94}]] {
+        for {set k [expr {$parity - 2}]} {$k < $nf1} {incr k 2} {
+            set left  [expr {$k < 0 ? $first - 0.075 : $first + $k * $pitch + 0.165}]
+            set right [expr {$k + 2 >= $nf1 ? $first + ($nf1 - 1) * $pitch + 0.075 : $first + ($k + 2) * $pitch - 0.165}]
+            apply $rect $snap poly $left $y1 $right $y2
+        }
+    }
+
     # source s1 on even stripes of M1, mid on odd ones
     for {set k 0} {$k <= $nf1} {incr k} {
         set x [apply $stripe $cx1 $nf1 $k]
