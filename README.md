@@ -17,7 +17,7 @@ The LNA works into a low-impedance tank at d2, loaded by the coil's loss and by 
 
 ## 2. Layout
 
-The core, rx_core, is drawn in Magic by layout/rx_core.tcl from the kit's device generators, in two halves. The front half (layout/front.tcl) holds M1 (100 fingers of 5 um, gates contacted at both ends) with its cascode above it under the tank MIM, each in a guard ring, the input, bypass, tank and decoupling MIMs, and the injector in one row. The mixer half (layout/mixer.tcl) holds M3 beside its coupling MIM, the switching pair as one row of 16 fingers in ABBAABBA order with a dummy at each end inside its own guard ring, the load resistors and the IF MIMs. The halves join through a 3 um d2 stub and the supply rails. The core measures 293.5 um by 86.9 um.
+The core, rx_core, is drawn in Magic by layout/rx_core.tcl from the kit's device generators, in two halves. The front half (layout/front.tcl) holds M1 (100 fingers of 5 um) with its cascode above it under the tank MIM, each in a guard ring, the input, bypass, tank and decoupling MIMs, and the injector in one row. The mixer half (layout/mixer.tcl) holds M3 beside its coupling MIM, the switching pair as one row of 16 fingers in ABBAABBA order with a dummy at each end inside its own guard ring, the load resistors and the IF MIMs. The kit's generator contacts M1's fingers at alternate ends, because a row of poly contacts does not fit the finger pitch, so poly bars between the contact pads join each finger's free end to its neighbours' pads, and every finger is fed from both ends. The halves join through a 3 um d2 stub and the supply rails. The core measures 293.5 um by 86.9 um.
 
 ![rx_core](doc/rx_core_layout.png)
 
