@@ -369,7 +369,7 @@ The mirror error was 9.4% at the same corner on the first circuit, which the spe
 7. Drawn core over the sweep
 ----------------------------
 
-Once the core was drawn, the sweep was run on its extraction (Magic's netlist with parallel fingers merged, the same as CI simulates), with the LO buffer and the bias network on their schematics. The extraction moved the input match and the tank, so Lg, Ld and C_inj were retuned on it and M1's pmos feed was trimmed, as the following table lists. The reasons are in the design notes on the input after extraction and on the mirror error on the extracted core.
+Once the core was drawn, the sweep was run on its extraction (Magic's netlist with parallel fingers merged, the same as CI simulates), with the LO buffer and the bias network on their schematics. The extraction moved the input match and the tank, so Lg, Ld and C_inj were retuned on it and M1's pmos feed was trimmed, as the following table lists. M1's fingers were then joined at both ends by poly bars (design note on M1's gate), which the sweep includes. The reasons are in the design notes on the input after extraction and on the mirror error on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -401,71 +401,71 @@ Once the core was drawn, the sweep was run on its extraction (Magic's netlist wi
    :header: "Corner", "Gain (dB)", "M3 Vds (V)", "LO swing (V)", "Loopback (dB)", "From tt (dB)"
    :widths: 34, 12, 12, 12, 14, 12
 
-   tt, 20.87, 0.606, 1.055, -24.03, 0.00
-   ss_v162_tm40_rlow_clow, 17.11, 0.523, 0.885, -25.53, -1.51
-   ss_v162_tm40_rlow_chigh, 17.66, 0.525, 0.893, -22.59, 1.44
-   ss_v162_tm40_rhigh_clow, 19.63, 0.509, 0.944, -25.57, -1.54
-   ss_v162_tm40_rhigh_chigh, 20.16, 0.509, 0.952, -22.56, 1.47
-   ss_v162_t105_rlow_clow, 16.67, 0.440, 0.912, -25.40, -1.37
-   ss_v162_t105_rlow_chigh, 17.33, 0.439, 0.921, -22.57, 1.45
-   ss_v162_t105_rhigh_clow, 18.95, 0.422, 0.917, -25.39, -1.36
-   ss_v162_t105_rhigh_chigh, 19.58, 0.423, 0.925, -22.57, 1.46
-   ss_v198_tm40_rlow_clow, 17.64, 0.818, 0.978, -25.47, -1.44
-   ss_v198_tm40_rlow_chigh, 18.28, 0.820, 0.986, -22.54, 1.49
-   ss_v198_tm40_rhigh_clow, 20.10, 0.786, 1.007, -25.47, -1.45
-   ss_v198_tm40_rhigh_chigh, 20.70, 0.788, 1.015, -22.50, 1.53
-   ss_v198_t105_rlow_clow, 17.65, 0.683, 1.127, -25.33, -1.30
-   ss_v198_t105_rlow_chigh, 18.37, 0.683, 1.139, -22.51, 1.51
-   ss_v198_t105_rhigh_clow, 20.13, 0.679, 1.197, -25.31, -1.28
-   ss_v198_t105_rhigh_chigh, 20.84, 0.679, 1.209, -22.49, 1.53
-   ff_v162_tm40_rlow_clow, 18.23, 0.541, 0.880, -25.84, -1.81
-   ff_v162_tm40_rlow_chigh, 18.67, 0.541, 0.889, -22.80, 1.23
-   ff_v162_tm40_rhigh_clow, 20.69, 0.521, 0.928, -25.87, -1.84
-   ff_v162_tm40_rhigh_chigh, 21.11, 0.520, 0.936, -22.78, 1.25
-   ff_v162_t105_rlow_clow, 16.32, 0.441, 0.971, -26.00, -1.97
-   ff_v162_t105_rlow_chigh, 16.46, 0.440, 0.982, -22.91, 1.12
-   ff_v162_t105_rhigh_clow, 18.49, 0.430, 0.982, -25.98, -1.96
-   ff_v162_t105_rhigh_chigh, 18.60, 0.431, 0.992, -22.91, 1.11
-   ff_v198_tm40_rlow_clow, 19.26, 0.835, 0.944, -25.75, -1.73
-   ff_v198_tm40_rlow_chigh, 19.91, 0.835, 0.952, -22.79, 1.24
-   ff_v198_tm40_rhigh_clow, 21.63, 0.808, 0.944, -25.77, -1.74
-   ff_v198_tm40_rhigh_chigh, 22.25, 0.809, 0.952, -22.78, 1.25
-   ff_v198_t105_rlow_clow, 17.47, 0.693, 1.111, -25.93, -1.90
-   ff_v198_t105_rlow_chigh, 17.84, 0.692, 1.124, -22.93, 1.10
-   ff_v198_t105_rhigh_clow, 19.92, 0.674, 1.204, -25.92, -1.89
-   ff_v198_t105_rhigh_chigh, 20.26, 0.674, 1.217, -22.93, 1.10
-   sf_v162_tm40_rlow_clow, 17.43, 0.561, 0.871, -25.70, -1.68
-   sf_v162_tm40_rlow_chigh, 17.91, 0.562, 0.879, -22.67, 1.35
-   sf_v162_tm40_rhigh_clow, 19.91, 0.540, 0.923, -25.72, -1.70
-   sf_v162_tm40_rhigh_chigh, 20.37, 0.540, 0.932, -22.66, 1.36
-   sf_v162_t105_rlow_clow, 17.25, 0.462, 0.963, -25.57, -1.54
-   sf_v162_t105_rlow_chigh, 17.72, 0.462, 0.974, -22.61, 1.41
-   sf_v162_t105_rhigh_clow, 19.55, 0.448, 0.981, -25.55, -1.52
-   sf_v162_t105_rhigh_chigh, 19.99, 0.449, 0.991, -22.61, 1.41
-   sf_v198_tm40_rlow_clow, 18.20, 0.855, 0.941, -25.63, -1.61
-   sf_v198_tm40_rlow_chigh, 18.81, 0.855, 0.950, -22.66, 1.37
-   sf_v198_tm40_rhigh_clow, 20.61, 0.827, 0.953, -25.64, -1.62
-   sf_v198_tm40_rhigh_chigh, 21.19, 0.828, 0.962, -22.64, 1.38
-   sf_v198_t105_rlow_clow, 17.82, 0.714, 1.104, -25.50, -1.47
-   sf_v198_t105_rlow_chigh, 18.38, 0.714, 1.116, -22.59, 1.44
-   sf_v198_t105_rhigh_clow, 20.31, 0.691, 1.201, -25.48, -1.46
-   sf_v198_t105_rhigh_chigh, 20.86, 0.691, 1.214, -22.58, 1.45
-   fs_v162_tm40_rlow_clow, 17.48, 0.505, 0.898, -25.60, -1.58
-   fs_v162_tm40_rlow_chigh, 17.83, 0.507, 0.906, -22.58, 1.45
-   fs_v162_tm40_rhigh_clow, 19.98, 0.492, 0.951, -25.64, -1.61
-   fs_v162_tm40_rhigh_chigh, 20.31, 0.493, 0.959, -22.56, 1.47
-   fs_v162_t105_rlow_clow, 16.62, 0.425, 0.922, -25.51, -1.48
-   fs_v162_t105_rlow_chigh, 16.99, 0.424, 0.932, -22.58, 1.45
-   fs_v162_t105_rhigh_clow, 18.83, 0.410, 0.920, -25.50, -1.47
-   fs_v162_t105_rhigh_chigh, 19.18, 0.411, 0.928, -22.58, 1.45
-   fs_v198_tm40_rlow_clow, 18.18, 0.800, 0.986, -25.53, -1.51
-   fs_v198_tm40_rlow_chigh, 18.67, 0.802, 0.995, -22.56, 1.47
-   fs_v198_tm40_rhigh_clow, 20.61, 0.768, 1.006, -25.56, -1.53
-   fs_v198_tm40_rhigh_chigh, 21.07, 0.770, 1.014, -22.52, 1.50
-   fs_v198_t105_rlow_clow, 17.64, 0.667, 1.141, -25.44, -1.42
-   fs_v198_t105_rlow_chigh, 18.11, 0.667, 1.153, -22.54, 1.49
-   fs_v198_t105_rhigh_clow, 20.08, 0.666, 1.204, -25.43, -1.40
-   fs_v198_t105_rhigh_chigh, 20.54, 0.666, 1.216, -22.52, 1.51
+   tt, 20.84, 0.606, 1.055, -24.04, 0.00
+   ss_v162_tm40_rlow_clow, 17.09, 0.523, 0.885, -25.56, -1.52
+   ss_v162_tm40_rlow_chigh, 17.63, 0.525, 0.893, -22.60, 1.44
+   ss_v162_tm40_rhigh_clow, 19.61, 0.509, 0.944, -25.59, -1.55
+   ss_v162_tm40_rhigh_chigh, 20.12, 0.510, 0.952, -22.57, 1.47
+   ss_v162_t105_rlow_clow, 16.67, 0.440, 0.912, -25.43, -1.39
+   ss_v162_t105_rlow_chigh, 17.31, 0.439, 0.921, -22.59, 1.45
+   ss_v162_t105_rhigh_clow, 18.94, 0.422, 0.917, -25.42, -1.38
+   ss_v162_t105_rhigh_chigh, 19.55, 0.423, 0.925, -22.58, 1.46
+   ss_v198_tm40_rlow_clow, 17.63, 0.818, 0.978, -25.50, -1.46
+   ss_v198_tm40_rlow_chigh, 18.24, 0.820, 0.986, -22.55, 1.49
+   ss_v198_tm40_rhigh_clow, 20.08, 0.786, 1.007, -25.50, -1.46
+   ss_v198_tm40_rhigh_chigh, 20.67, 0.788, 1.015, -22.51, 1.53
+   ss_v198_t105_rlow_clow, 17.65, 0.683, 1.127, -25.36, -1.32
+   ss_v198_t105_rlow_chigh, 18.35, 0.683, 1.139, -22.53, 1.51
+   ss_v198_t105_rhigh_clow, 20.12, 0.679, 1.197, -25.35, -1.31
+   ss_v198_t105_rhigh_chigh, 20.81, 0.679, 1.209, -22.51, 1.53
+   ff_v162_tm40_rlow_clow, 18.22, 0.541, 0.880, -25.87, -1.83
+   ff_v162_tm40_rlow_chigh, 18.63, 0.541, 0.889, -22.81, 1.24
+   ff_v162_tm40_rhigh_clow, 20.67, 0.521, 0.928, -25.89, -1.85
+   ff_v162_tm40_rhigh_chigh, 21.07, 0.520, 0.936, -22.79, 1.25
+   ff_v162_t105_rlow_clow, 16.30, 0.441, 0.971, -26.02, -1.98
+   ff_v162_t105_rlow_chigh, 16.42, 0.440, 0.982, -22.91, 1.13
+   ff_v162_t105_rhigh_clow, 18.46, 0.430, 0.982, -26.00, -1.96
+   ff_v162_t105_rhigh_chigh, 18.56, 0.431, 0.992, -22.91, 1.13
+   ff_v198_tm40_rlow_clow, 19.25, 0.835, 0.944, -25.79, -1.75
+   ff_v198_tm40_rlow_chigh, 19.88, 0.835, 0.952, -22.80, 1.24
+   ff_v198_tm40_rhigh_clow, 21.63, 0.808, 0.944, -25.80, -1.76
+   ff_v198_tm40_rhigh_chigh, 22.22, 0.809, 0.952, -22.79, 1.25
+   ff_v198_t105_rlow_clow, 17.45, 0.693, 1.111, -25.95, -1.91
+   ff_v198_t105_rlow_chigh, 17.80, 0.692, 1.124, -22.94, 1.10
+   ff_v198_t105_rhigh_clow, 19.90, 0.674, 1.204, -25.95, -1.91
+   ff_v198_t105_rhigh_chigh, 20.22, 0.674, 1.217, -22.94, 1.10
+   sf_v162_tm40_rlow_clow, 17.40, 0.561, 0.871, -25.72, -1.68
+   sf_v162_tm40_rlow_chigh, 17.87, 0.562, 0.879, -22.68, 1.36
+   sf_v162_tm40_rhigh_clow, 19.89, 0.540, 0.923, -25.74, -1.70
+   sf_v162_tm40_rhigh_chigh, 20.33, 0.540, 0.932, -22.67, 1.38
+   sf_v162_t105_rlow_clow, 17.24, 0.462, 0.963, -25.59, -1.55
+   sf_v162_t105_rlow_chigh, 17.68, 0.462, 0.974, -22.62, 1.42
+   sf_v162_t105_rhigh_clow, 19.53, 0.448, 0.981, -25.57, -1.53
+   sf_v162_t105_rhigh_chigh, 19.96, 0.449, 0.991, -22.62, 1.42
+   sf_v198_tm40_rlow_clow, 18.18, 0.855, 0.941, -25.66, -1.62
+   sf_v198_tm40_rlow_chigh, 18.77, 0.855, 0.950, -22.66, 1.38
+   sf_v198_tm40_rhigh_clow, 20.59, 0.827, 0.953, -25.67, -1.63
+   sf_v198_tm40_rhigh_chigh, 21.16, 0.828, 0.962, -22.65, 1.39
+   sf_v198_t105_rlow_clow, 17.80, 0.714, 1.104, -25.53, -1.49
+   sf_v198_t105_rlow_chigh, 18.35, 0.714, 1.116, -22.60, 1.44
+   sf_v198_t105_rhigh_clow, 20.30, 0.691, 1.201, -25.51, -1.47
+   sf_v198_t105_rhigh_chigh, 20.83, 0.691, 1.214, -22.59, 1.45
+   fs_v162_tm40_rlow_clow, 17.46, 0.505, 0.898, -25.62, -1.58
+   fs_v162_tm40_rlow_chigh, 17.80, 0.507, 0.906, -22.59, 1.46
+   fs_v162_tm40_rhigh_clow, 19.96, 0.492, 0.951, -25.66, -1.62
+   fs_v162_tm40_rhigh_chigh, 20.28, 0.493, 0.959, -22.57, 1.47
+   fs_v162_t105_rlow_clow, 16.61, 0.425, 0.922, -25.54, -1.50
+   fs_v162_t105_rlow_chigh, 16.96, 0.424, 0.932, -22.59, 1.45
+   fs_v162_t105_rhigh_clow, 18.82, 0.410, 0.920, -25.53, -1.49
+   fs_v162_t105_rhigh_chigh, 19.15, 0.411, 0.928, -22.59, 1.45
+   fs_v198_tm40_rlow_clow, 18.17, 0.800, 0.986, -25.56, -1.52
+   fs_v198_tm40_rlow_chigh, 18.64, 0.802, 0.995, -22.57, 1.47
+   fs_v198_tm40_rhigh_clow, 20.60, 0.768, 1.006, -25.59, -1.54
+   fs_v198_tm40_rhigh_chigh, 21.04, 0.770, 1.014, -22.54, 1.50
+   fs_v198_t105_rlow_clow, 17.62, 0.667, 1.141, -25.48, -1.43
+   fs_v198_t105_rlow_chigh, 18.08, 0.667, 1.153, -22.55, 1.49
+   fs_v198_t105_rhigh_clow, 20.07, 0.666, 1.204, -25.46, -1.42
+   fs_v198_t105_rhigh_chigh, 20.51, 0.666, 1.216, -22.53, 1.51
 
 The worst corner of each row over the sweep is as follows.
 
@@ -477,24 +477,24 @@ The worst corner of each row over the sweep is as follows.
      - Corner
      - Limit
    * - Least gain
-     - 16.32 dB
+     - 16.30 dB
      - ff_v162_t105_rlow_clow
      - 16 dB
    * - Greatest gain
-     - 22.25 dB
+     - 22.22 dB
      - ff_v198_tm40_rhigh_chigh (ff_cold)
      - 22 dB, printed
    * - Gain spread
      - 5.93 dB
      -
      - 6 dB
-   * - Loopback fall from tt (-24.03 dB)
-     - 1.97 dB
+   * - Loopback fall from tt (-24.04 dB)
+     - 1.98 dB
      - ff_v162_t105_rlow_clow
      - 2 dB
    * - Loopback rise from tt
-     - 1.54 dB
-     - ss_v198_t105_rhigh_chigh
+     - 1.53 dB
+     - ss_v198_tm40_rhigh_chigh (ss_v198_t105_rhigh_chigh 0.003 dB less)
      - 2 dB
    * - Least M3 drain-source voltage
      - 0.410 V
@@ -505,7 +505,7 @@ The worst corner of each row over the sweep is as follows.
      - sf_v162_tm40_rlow_clow
      - 0.8 V
 
-Every corner meets the specification's 16 dB, its 6 dB spread and its 2 dB loopback window. The margins that the drawn core was to keep are not all met. Two corners lie under 16.5 dB (ff_v162_t105_rlow_clow at 16.32 dB and ff_v162_t105_rlow_chigh at 16.46 dB), the spread is 5.93 dB where 5.5 dB was the aim, the highest gain is 0.25 dB over 22 dB, and six corners, all ff with cap low, lie between 1.8 dB and 1.97 dB below tt. The attempts are recorded in the design notes on the gain spread attempts and on the loopback window.
+Every corner meets the specification's 16 dB, its 6 dB spread and its 2 dB loopback window. The margins that the drawn core was to keep are not all met. Two corners lie under 16.5 dB (ff_v162_t105_rlow_clow at 16.30 dB and ff_v162_t105_rlow_chigh at 16.42 dB), the spread is 5.93 dB where 5.5 dB was the aim, the highest gain is 0.22 dB over 22 dB, and six corners, all ff with cap low, lie between 1.8 dB and 1.98 dB below tt. The attempts are recorded in the design notes on the gain spread attempts and on the loopback window.
 
 The blocks' short benches were run at every sweep corner on the extracted core by ``make corners`` on 2026-12-24 (build/corners/blocks.csv, all 260 runs completed). The table gives the worst of each.
 
@@ -516,7 +516,7 @@ The blocks' short benches were run at every sweep corner on the extracted core b
      - Worst
      - Corner
    * - S11, 2.40 to 2.48 GHz
-     - -11.5 dB
+     - -11.4 dB
      - ff_v162_t105_rlow_clow
    * - Least mu, 0.1 to 10 GHz
      - 1.031
@@ -534,7 +534,7 @@ The blocks' short benches were run at every sweep corner on the extracted core b
 8. Corners in CI
 ----------------
 
-signoff/crossings.toml holds tt and the worst corner of each row of section 7, on the extracted core, since each of these is at least as bad as every earlier crossing in every row that it held. ff_cold of the specification is the sweep's highest gain and keeps its name. The second least gain is kept beside the least, because the two lie 0.14 dB apart and mismatch can swap them.
+signoff/crossings.toml holds tt and the worst corner of each row of section 7, on the extracted core, since each of these is at least as bad as every earlier crossing in every row that it held. ff_cold of the specification is the sweep's highest gain and keeps its name. The second least gain is kept beside the least, because the two lie 0.12 dB apart and mismatch can swap them, and both ss corners at 1.98 V with res and cap high are held for the loopback rise, which the last two sweeps placed at either temperature.
 
 .. list-table::
    :header-rows: 1
@@ -549,14 +549,16 @@ signoff/crossings.toml holds tt and the worst corner of each row of section 7, o
      - second least gain
    * - ff_cold (ff_v198_tm40_rhigh_chigh)
      - greatest gain
-   * - ss_v198_t105_rhigh_chigh
+   * - ss_v198_tm40_rhigh_chigh
      - loopback rise
+   * - ss_v198_t105_rhigh_chigh
+     - loopback rise, 0.003 dB under the above
    * - fs_v162_t105_rhigh_clow
      - least M3 drain-source voltage
    * - sf_v162_tm40_rlow_clow
      - least LO swing
 
-``signoff run signoff/crossings.toml`` on 2026-12-24 passed with this set. It gave the same figures as section 7 at these corners (spread 5.93 dB, loopback fall 1.97 dB and rise 1.53 dB), and the 20 mismatch samples at ff_v162_t105_rlow_clow ranged from 16.03 to 16.48 dB. The schematic's set of section 6 held ss_v198_tm40_rhigh_chigh for the loopback rise, which the extraction moved to 105 C, and failed on the loopback fall (2.16 dB). The corners of sections 1 to 3 are no longer in that configuration.
+``signoff run signoff/crossings.toml`` on 2026-12-24 passed with this set. It gave the same figures as section 7 at these corners (spread 5.93 dB, loopback fall 1.98 dB and rise 1.53 dB), and the 20 mismatch samples at ff_v162_t105_rlow_clow ranged from 16.00 to 16.46 dB, the least of them 0.003 dB over the specification. The schematic's set of section 6 failed on the loopback fall (2.16 dB). The corners of sections 1 to 3 are no longer in that configuration.
 
 9. Not run yet
 --------------
