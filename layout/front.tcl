@@ -115,7 +115,7 @@ proc draw_front {} {
     set cas_w   30.0
     set dec_w   25.0
     set inj_w   4.12
-    set inj_l   5.85
+    set inj_l   6.15
 
     set cinx2   [expr {$xcin + 2 * ($cin_w + 1.86) + 1.5}]
     set xm      [expr {ceil($cinx2 + 5.0)}]

@@ -3,9 +3,9 @@
 * ------------------------------------------------------------------------------
 
 * coil values
-.param ind_lg  = 5.8n
+.param ind_lg  = 5.6n
 .param ind_ls  = 0.55n
-.param ind_ld  = 0.64n
+.param ind_ld  = 0.643n
 .param ind_lsm = 1.5n
 
 .subckt coil a b ind=1n

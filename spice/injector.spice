@@ -20,7 +20,7 @@ XMsp   sw_out  loop_b     test_in  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  
 XMsh   sw_out  loop_b     vss     vss  sky130_fd_pr__nfet_01v8  w=20   l=0.15  nf=4  ad=2.9    as=2.9    pd=21.16  ps=21.16  $ about 40 ohm, whose noise reaches g1 through C_inj
 
 * coupler
-XCinj  g1  sw_out  sky130_fd_pr__cap_mim_m3_1  w=4.12  l=5.85                         $ 50 fF, -24 dB at tt, bottom plate on the switched node
+XCinj  g1  sw_out  sky130_fd_pr__cap_mim_m3_1  w=4.12  l=6.15                         $ 53 fF, -24 dB at tt, bottom plate on the switched node
 
 * bias monitor gate
 XMon   mon     test_mon   vb_lna  vss  sky130_fd_pr__nfet_01v8  w=20   l=0.15  nf=2  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ weak inversion at ss, 1.62 V and -40 C
