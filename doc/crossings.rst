@@ -380,15 +380,15 @@ Once the core was drawn, the sweep was run on its extraction (Magic's netlist wi
      - Reason
    * - Lg
      - 7.25 nH
-     - 5.8 nH
+     - 5.6 nH
      - input match with the core's own capacitance
    * - Ld
      - 0.685 nH
-     - 0.64 nH
+     - 0.643 nH
      - tank centred between the cap corners at the lowest corner
    * - C_inj
      - 36 fF
-     - 50 fF (4.12 um by 5.85 um)
+     - 53 fF (4.12 um by 6.15 um)
      - loopback back to -24 dB at tt
    * - M1's pmos feed
      - 28 fingers

@@ -111,12 +111,12 @@ A reading of the first whole circuit found the cases below, which were run on th
    * - L1
      - The MIM corner moves the gain through the tank, and the CI corners paired it the wrong way: 15.67 dB at ss, 1.62 V, 105 C, res low, cap high.
      - blocks conv_gain
-     - A sweep of all 64 combinations of process, supply, temperature, res and cap finds each row's worst corner. Ld (0.64 nH on the drawn core) centres the tank between the cap corners at the lowest corner, where they now read 16.42 dB (cap high) and 16.30 dB (cap low).
+     - A sweep of all 64 combinations of process, supply, temperature, res and cap finds each row's worst corner. Ld (0.643 nH on the drawn core) centres the tank between the cap corners at the lowest corner, where they now read 16.42 dB (cap high) and 16.30 dB (cap low).
      - ``make corners`` (the crossing runs document, sections 4 to 7). signoff/crossings.toml holds the worst corners on the extracted core.
    * - L2
      - Loopback fell 2.00 dB at ff, 1.62 V, -40 C, res high, cap low, and 2.13 dB at ff, 1.62 V, 105 C, res low, cap low in the sweep.
      - blocks the loopback goal
-     - C_inj is 50 fF on the drawn core, which returns tt to -24.0 dB and narrows the cap corners slightly. The fall is 1.98 dB at ff_v162_t105_rlow_clow and the rise 1.53 dB. Six corners lie past the 1.8 dB aim, and the attempts are recorded in the note on the loopback window.
+     - C_inj is 53 fF on the drawn core, which returns tt to -24.0 dB and narrows the cap corners slightly. The fall is 1.98 dB at ff_v162_t105_rlow_clow and the rise 1.53 dB. Six corners lie past the 1.8 dB aim, and the attempts are recorded in the note on the loopback window.
      - signoff/crossings.toml, goals crossing_loopback_fall_db and crossing_loopback_rise_db.
    * - L3
      - The 3 kohm returns of the switch gates add about 1.6 to the SSB noise factor at ss_hot.

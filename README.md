@@ -30,7 +30,7 @@ The picture is drawn by doc/plot_layout.py from the GDS that `make layout` built
 | Cdec, 5 pF | vss | vdd |
 | Ccas, 1.8 pF | vb_cas | vss |
 | Cc, 4 pF | g3 | d2, inside the tank |
-| C_inj, 50 fF | g1 | sw_out, the switched node |
+| C_inj, 53 fF | g1 | sw_out, the switched node |
 | IF filter, two 0.8 pF | if_p, if_n | if_n, if_p |
 
 `make layout` writes the GDS to build/gds/, has signoff extract it, and merges the extraction's parallel fingers into build/extracted/rx_core_merged.spice, which the models configurations simulate through the `extracted` key. Magic's netlist holds 224 MOSFETs and the merged one 15, with the same 109 wiring capacitors, and a conv_gain transient of the receiver takes 29.8 s of CPU on the merged netlist against 150 s on Magic's own (the design note on the merged extraction).
