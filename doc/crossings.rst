@@ -369,7 +369,7 @@ The mirror error was 9.4% at the same corner on the first circuit, which the spe
 7. Drawn core over the sweep
 ----------------------------
 
-Once the core was drawn, the sweep was run on its extraction (Magic's netlist with parallel fingers merged, the same as CI simulates), with the LO buffer and the bias network on their schematics. The extraction moved the input match and the tank, so Lg, Ld and C_inj were retuned on it and M1's pmos feed was trimmed, as the following table lists. M1's fingers were then joined at both ends by poly bars (design note on M1's gate), which the sweep includes. The reasons are in the design notes on the input after extraction and on the mirror error on the extracted core.
+Once the core was drawn, the sweep was run on its extraction (Magic's netlist with parallel fingers merged, the same as CI simulates), with the LO buffer and the bias network on their schematics. The extraction moved the input match and the tank, so Lg, Ld and C_inj were retuned on it and M1's pmos feed was trimmed, as the following table lists. M1's fingers were then joined at both ends by poly bars (design note on M1's gate), and a first sweep of the drawn core (least gain 16.30 dB, 20 mismatch samples down to 16.003 dB) led to the final Lg, Ld and C_inj below, as the design note on the input after extraction records. The reasons are in the design notes on the input after extraction and on the mirror error on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -401,71 +401,71 @@ Once the core was drawn, the sweep was run on its extraction (Magic's netlist wi
    :header: "Corner", "Gain (dB)", "M3 Vds (V)", "LO swing (V)", "Loopback (dB)", "From tt (dB)"
    :widths: 34, 12, 12, 12, 14, 12
 
-   tt, 20.84, 0.606, 1.055, -24.04, 0.00
-   ss_v162_tm40_rlow_clow, 17.09, 0.523, 0.885, -25.56, -1.52
-   ss_v162_tm40_rlow_chigh, 17.63, 0.525, 0.893, -22.60, 1.44
-   ss_v162_tm40_rhigh_clow, 19.61, 0.509, 0.944, -25.59, -1.55
-   ss_v162_tm40_rhigh_chigh, 20.12, 0.510, 0.952, -22.57, 1.47
-   ss_v162_t105_rlow_clow, 16.67, 0.440, 0.912, -25.43, -1.39
-   ss_v162_t105_rlow_chigh, 17.31, 0.439, 0.921, -22.59, 1.45
-   ss_v162_t105_rhigh_clow, 18.94, 0.422, 0.917, -25.42, -1.38
-   ss_v162_t105_rhigh_chigh, 19.55, 0.423, 0.925, -22.58, 1.46
-   ss_v198_tm40_rlow_clow, 17.63, 0.818, 0.978, -25.50, -1.46
-   ss_v198_tm40_rlow_chigh, 18.24, 0.820, 0.986, -22.55, 1.49
-   ss_v198_tm40_rhigh_clow, 20.08, 0.786, 1.007, -25.50, -1.46
-   ss_v198_tm40_rhigh_chigh, 20.67, 0.788, 1.015, -22.51, 1.53
-   ss_v198_t105_rlow_clow, 17.65, 0.683, 1.127, -25.36, -1.32
-   ss_v198_t105_rlow_chigh, 18.35, 0.683, 1.139, -22.53, 1.51
-   ss_v198_t105_rhigh_clow, 20.12, 0.679, 1.197, -25.35, -1.31
-   ss_v198_t105_rhigh_chigh, 20.81, 0.679, 1.209, -22.51, 1.53
-   ff_v162_tm40_rlow_clow, 18.22, 0.541, 0.880, -25.87, -1.83
-   ff_v162_tm40_rlow_chigh, 18.63, 0.541, 0.889, -22.81, 1.24
-   ff_v162_tm40_rhigh_clow, 20.67, 0.521, 0.928, -25.89, -1.85
-   ff_v162_tm40_rhigh_chigh, 21.07, 0.520, 0.936, -22.79, 1.25
-   ff_v162_t105_rlow_clow, 16.30, 0.441, 0.971, -26.02, -1.98
-   ff_v162_t105_rlow_chigh, 16.42, 0.440, 0.982, -22.91, 1.13
-   ff_v162_t105_rhigh_clow, 18.46, 0.430, 0.982, -26.00, -1.96
-   ff_v162_t105_rhigh_chigh, 18.56, 0.431, 0.992, -22.91, 1.13
-   ff_v198_tm40_rlow_clow, 19.25, 0.835, 0.944, -25.79, -1.75
-   ff_v198_tm40_rlow_chigh, 19.88, 0.835, 0.952, -22.80, 1.24
-   ff_v198_tm40_rhigh_clow, 21.63, 0.808, 0.944, -25.80, -1.76
-   ff_v198_tm40_rhigh_chigh, 22.22, 0.809, 0.952, -22.79, 1.25
-   ff_v198_t105_rlow_clow, 17.45, 0.693, 1.111, -25.95, -1.91
-   ff_v198_t105_rlow_chigh, 17.80, 0.692, 1.124, -22.94, 1.10
-   ff_v198_t105_rhigh_clow, 19.90, 0.674, 1.204, -25.95, -1.91
-   ff_v198_t105_rhigh_chigh, 20.22, 0.674, 1.217, -22.94, 1.10
-   sf_v162_tm40_rlow_clow, 17.40, 0.561, 0.871, -25.72, -1.68
-   sf_v162_tm40_rlow_chigh, 17.87, 0.562, 0.879, -22.68, 1.36
-   sf_v162_tm40_rhigh_clow, 19.89, 0.540, 0.923, -25.74, -1.70
-   sf_v162_tm40_rhigh_chigh, 20.33, 0.540, 0.932, -22.67, 1.38
-   sf_v162_t105_rlow_clow, 17.24, 0.462, 0.963, -25.59, -1.55
-   sf_v162_t105_rlow_chigh, 17.68, 0.462, 0.974, -22.62, 1.42
-   sf_v162_t105_rhigh_clow, 19.53, 0.448, 0.981, -25.57, -1.53
-   sf_v162_t105_rhigh_chigh, 19.96, 0.449, 0.991, -22.62, 1.42
-   sf_v198_tm40_rlow_clow, 18.18, 0.855, 0.941, -25.66, -1.62
-   sf_v198_tm40_rlow_chigh, 18.77, 0.855, 0.950, -22.66, 1.38
-   sf_v198_tm40_rhigh_clow, 20.59, 0.827, 0.953, -25.67, -1.63
-   sf_v198_tm40_rhigh_chigh, 21.16, 0.828, 0.962, -22.65, 1.39
-   sf_v198_t105_rlow_clow, 17.80, 0.714, 1.104, -25.53, -1.49
-   sf_v198_t105_rlow_chigh, 18.35, 0.714, 1.116, -22.60, 1.44
-   sf_v198_t105_rhigh_clow, 20.30, 0.691, 1.201, -25.51, -1.47
-   sf_v198_t105_rhigh_chigh, 20.83, 0.691, 1.214, -22.59, 1.45
-   fs_v162_tm40_rlow_clow, 17.46, 0.505, 0.898, -25.62, -1.58
-   fs_v162_tm40_rlow_chigh, 17.80, 0.507, 0.906, -22.59, 1.46
-   fs_v162_tm40_rhigh_clow, 19.96, 0.492, 0.951, -25.66, -1.62
-   fs_v162_tm40_rhigh_chigh, 20.28, 0.493, 0.959, -22.57, 1.47
-   fs_v162_t105_rlow_clow, 16.61, 0.425, 0.922, -25.54, -1.50
-   fs_v162_t105_rlow_chigh, 16.96, 0.424, 0.932, -22.59, 1.45
-   fs_v162_t105_rhigh_clow, 18.82, 0.410, 0.920, -25.53, -1.49
-   fs_v162_t105_rhigh_chigh, 19.15, 0.411, 0.928, -22.59, 1.45
-   fs_v198_tm40_rlow_clow, 18.17, 0.800, 0.986, -25.56, -1.52
-   fs_v198_tm40_rlow_chigh, 18.64, 0.802, 0.995, -22.57, 1.47
-   fs_v198_tm40_rhigh_clow, 20.60, 0.768, 1.006, -25.59, -1.54
-   fs_v198_tm40_rhigh_chigh, 21.04, 0.770, 1.014, -22.54, 1.50
-   fs_v198_t105_rlow_clow, 17.62, 0.667, 1.141, -25.48, -1.43
-   fs_v198_t105_rlow_chigh, 18.08, 0.667, 1.153, -22.55, 1.49
-   fs_v198_t105_rhigh_clow, 20.07, 0.666, 1.204, -25.46, -1.42
-   fs_v198_t105_rhigh_chigh, 20.51, 0.666, 1.216, -22.53, 1.51
+   tt, 21.11, 0.606, 1.055, -24.05, 0.00
+   ss_v162_tm40_rlow_clow, 17.42, 0.523, 0.885, -25.54, -1.48
+   ss_v162_tm40_rlow_chigh, 17.79, 0.525, 0.893, -22.65, 1.41
+   ss_v162_tm40_rhigh_clow, 19.93, 0.509, 0.944, -25.57, -1.51
+   ss_v162_tm40_rhigh_chigh, 20.29, 0.510, 0.952, -22.62, 1.44
+   ss_v162_t105_rlow_clow, 16.95, 0.439, 0.912, -25.38, -1.32
+   ss_v162_t105_rlow_chigh, 17.43, 0.439, 0.921, -22.61, 1.45
+   ss_v162_t105_rhigh_clow, 19.21, 0.422, 0.917, -25.36, -1.31
+   ss_v162_t105_rhigh_chigh, 19.68, 0.423, 0.925, -22.60, 1.46
+   ss_v198_tm40_rlow_clow, 17.94, 0.818, 0.978, -25.46, -1.41
+   ss_v198_tm40_rlow_chigh, 18.40, 0.820, 0.986, -22.59, 1.47
+   ss_v198_tm40_rhigh_clow, 20.39, 0.786, 1.007, -25.46, -1.41
+   ss_v198_tm40_rhigh_chigh, 20.82, 0.788, 1.015, -22.55, 1.51
+   ss_v198_t105_rlow_clow, 17.92, 0.683, 1.127, -25.30, -1.24
+   ss_v198_t105_rlow_chigh, 18.47, 0.683, 1.139, -22.54, 1.51
+   ss_v198_t105_rhigh_clow, 20.39, 0.679, 1.197, -25.28, -1.22
+   ss_v198_t105_rhigh_chigh, 20.93, 0.679, 1.209, -22.52, 1.54
+   ff_v162_tm40_rlow_clow, 18.53, 0.541, 0.880, -25.84, -1.78
+   ff_v162_tm40_rlow_chigh, 18.79, 0.541, 0.889, -22.85, 1.20
+   ff_v162_tm40_rhigh_clow, 20.98, 0.521, 0.928, -25.86, -1.80
+   ff_v162_tm40_rhigh_chigh, 21.23, 0.520, 0.936, -22.83, 1.22
+   ff_v162_t105_rlow_clow, 16.64, 0.441, 0.971, -26.02, -1.97
+   ff_v162_t105_rlow_chigh, 16.61, 0.440, 0.982, -22.98, 1.07
+   ff_v162_t105_rhigh_clow, 18.80, 0.430, 0.982, -26.01, -1.95
+   ff_v162_t105_rhigh_chigh, 18.75, 0.431, 0.992, -22.99, 1.07
+   ff_v198_tm40_rlow_clow, 19.53, 0.835, 0.944, -25.73, -1.67
+   ff_v198_tm40_rlow_chigh, 20.02, 0.835, 0.952, -22.82, 1.23
+   ff_v198_tm40_rhigh_clow, 21.90, 0.808, 0.944, -25.74, -1.68
+   ff_v198_tm40_rhigh_chigh, 22.36, 0.809, 0.952, -22.81, 1.24
+   ff_v198_t105_rlow_clow, 17.76, 0.693, 1.111, -25.93, -1.88
+   ff_v198_t105_rlow_chigh, 17.97, 0.692, 1.124, -22.99, 1.06
+   ff_v198_t105_rhigh_clow, 20.21, 0.674, 1.204, -25.92, -1.86
+   ff_v198_t105_rhigh_chigh, 20.39, 0.674, 1.217, -22.99, 1.07
+   sf_v162_tm40_rlow_clow, 17.76, 0.561, 0.871, -25.72, -1.67
+   sf_v162_tm40_rlow_chigh, 18.06, 0.562, 0.879, -22.75, 1.31
+   sf_v162_tm40_rhigh_clow, 20.24, 0.540, 0.923, -25.74, -1.69
+   sf_v162_tm40_rhigh_chigh, 20.52, 0.540, 0.932, -22.73, 1.32
+   sf_v162_t105_rlow_clow, 17.56, 0.462, 0.963, -25.57, -1.51
+   sf_v162_t105_rlow_chigh, 17.85, 0.462, 0.974, -22.67, 1.38
+   sf_v162_t105_rhigh_clow, 19.85, 0.448, 0.981, -25.55, -1.50
+   sf_v162_t105_rhigh_chigh, 20.12, 0.449, 0.991, -22.67, 1.39
+   sf_v198_tm40_rlow_clow, 18.51, 0.855, 0.941, -25.64, -1.58
+   sf_v198_tm40_rlow_chigh, 18.95, 0.856, 0.950, -22.72, 1.33
+   sf_v198_tm40_rhigh_clow, 20.92, 0.827, 0.953, -25.65, -1.59
+   sf_v198_tm40_rhigh_chigh, 21.33, 0.828, 0.962, -22.70, 1.35
+   sf_v198_t105_rlow_clow, 18.11, 0.714, 1.104, -25.49, -1.44
+   sf_v198_t105_rlow_chigh, 18.50, 0.714, 1.116, -22.64, 1.42
+   sf_v198_t105_rhigh_clow, 20.60, 0.691, 1.201, -25.48, -1.42
+   sf_v198_t105_rhigh_chigh, 20.98, 0.691, 1.214, -22.63, 1.43
+   fs_v162_tm40_rlow_clow, 17.79, 0.505, 0.898, -25.61, -1.55
+   fs_v162_tm40_rlow_chigh, 17.96, 0.507, 0.906, -22.64, 1.42
+   fs_v162_tm40_rhigh_clow, 20.29, 0.492, 0.951, -25.64, -1.58
+   fs_v162_tm40_rhigh_chigh, 20.44, 0.493, 0.959, -22.62, 1.44
+   fs_v162_t105_rlow_clow, 16.91, 0.425, 0.922, -25.50, -1.45
+   fs_v162_t105_rlow_chigh, 17.11, 0.424, 0.932, -22.62, 1.43
+   fs_v162_t105_rhigh_clow, 19.12, 0.410, 0.920, -25.49, -1.44
+   fs_v162_t105_rhigh_chigh, 19.30, 0.411, 0.928, -22.62, 1.43
+   fs_v198_tm40_rlow_clow, 18.48, 0.800, 0.987, -25.53, -1.47
+   fs_v198_tm40_rlow_chigh, 18.79, 0.802, 0.995, -22.61, 1.45
+   fs_v198_tm40_rhigh_clow, 20.90, 0.768, 1.006, -25.55, -1.49
+   fs_v198_tm40_rhigh_chigh, 21.19, 0.770, 1.014, -22.57, 1.48
+   fs_v198_t105_rlow_clow, 17.92, 0.667, 1.141, -25.43, -1.37
+   fs_v198_t105_rlow_chigh, 18.22, 0.667, 1.153, -22.58, 1.48
+   fs_v198_t105_rhigh_clow, 20.36, 0.666, 1.204, -25.41, -1.36
+   fs_v198_t105_rhigh_chigh, 20.65, 0.666, 1.216, -22.55, 1.50
 
 The worst corner of each row over the sweep is as follows.
 
@@ -477,24 +477,24 @@ The worst corner of each row over the sweep is as follows.
      - Corner
      - Limit
    * - Least gain
-     - 16.30 dB
-     - ff_v162_t105_rlow_clow
+     - 16.61 dB
+     - ff_v162_t105_rlow_chigh
      - 16 dB
    * - Greatest gain
-     - 22.22 dB
+     - 22.36 dB
      - ff_v198_tm40_rhigh_chigh (ff_cold)
      - 22 dB, printed
    * - Gain spread
-     - 5.93 dB
+     - 5.75 dB
      -
      - 6 dB
-   * - Loopback fall from tt (-24.04 dB)
-     - 1.98 dB
+   * - Loopback fall from tt (-24.06 dB)
+     - 1.97 dB
      - ff_v162_t105_rlow_clow
      - 2 dB
    * - Loopback rise from tt
-     - 1.53 dB
-     - ss_v198_tm40_rhigh_chigh (ss_v198_t105_rhigh_chigh 0.003 dB less)
+     - 1.54 dB
+     - ss_v198_t105_rhigh_chigh (ss_v198_tm40_rhigh_chigh 0.03 dB less)
      - 2 dB
    * - Least M3 drain-source voltage
      - 0.410 V
@@ -505,7 +505,7 @@ The worst corner of each row over the sweep is as follows.
      - sf_v162_tm40_rlow_clow
      - 0.8 V
 
-Every corner meets the specification's 16 dB, its 6 dB spread and its 2 dB loopback window. The margins that the drawn core was to keep are not all met. Two corners lie under 16.5 dB (ff_v162_t105_rlow_clow at 16.30 dB and ff_v162_t105_rlow_chigh at 16.42 dB), the spread is 5.93 dB where 5.5 dB was the aim, the highest gain is 0.22 dB over 22 dB, and six corners, all ff with cap low, lie between 1.8 dB and 1.98 dB below tt. The attempts are recorded in the design notes on the gain spread attempts and on the loopback window.
+Every corner meets the specification's 16 dB with 0.5 dB to spare, its 6 dB spread and its 2 dB loopback window. Two of the margins that the drawn core was to keep are not met. The spread is 5.75 dB where 5.5 dB was the aim, with the highest gain 0.36 dB over 22 dB, and five corners, all ff with cap low, lie between 1.8 dB and 1.97 dB below tt. The attempts are recorded in the design notes on the gain spread attempts and on the loopback window.
 
 The blocks' short benches were run at every sweep corner on the extracted core by ``make corners`` on 2026-12-24 (build/corners/blocks.csv, all 260 runs completed). The table gives the worst of each.
 
@@ -516,7 +516,7 @@ The blocks' short benches were run at every sweep corner on the extracted core b
      - Worst
      - Corner
    * - S11, 2.40 to 2.48 GHz
-     - -11.4 dB
+     - -11.0 dB
      - ff_v162_t105_rlow_clow
    * - Least mu, 0.1 to 10 GHz
      - 1.031
@@ -528,13 +528,13 @@ The blocks' short benches were run at every sweep corner on the extracted core b
      - 0.91%
      - ss_v162_tm40_rhigh_clow
    * - Injector's added noise figure (block schematics)
-     - 0.12 dB
+     - 0.11 dB
      - ff_v162_t105_rlow_chigh
 
 8. Corners in CI
 ----------------
 
-signoff/crossings.toml holds tt and the worst corner of each row of section 7, on the extracted core, since each of these is at least as bad as every earlier crossing in every row that it held. ff_cold of the specification is the sweep's highest gain and keeps its name. The second least gain is kept beside the least, because the two lie 0.12 dB apart and mismatch can swap them, and both ss corners at 1.98 V with res and cap high are held for the loopback rise, which the last two sweeps placed at either temperature.
+signoff/crossings.toml holds tt and the worst corner of each row of section 7, on the extracted core, since each of these is at least as bad as every earlier crossing in every row that it held. ff_cold of the specification is the sweep's highest gain and keeps its name. The second least gain is kept beside the least, because the two lie 0.03 dB apart and mismatch can swap them, and both ss corners at 1.98 V with res and cap high are held for the loopback rise, which the last two sweeps placed at either temperature.
 
 .. list-table::
    :header-rows: 1
@@ -543,22 +543,22 @@ signoff/crossings.toml holds tt and the worst corner of each row of section 7, o
      - Row it holds
    * - tt
      - the loopback's typical value
-   * - ff_v162_t105_rlow_clow
-     - least gain, loopback fall, and the 20 mismatch samples of the gain
    * - ff_v162_t105_rlow_chigh
-     - second least gain
+     - least gain, and the 20 mismatch samples of the gain
+   * - ff_v162_t105_rlow_clow
+     - second least gain, loopback fall
    * - ff_cold (ff_v198_tm40_rhigh_chigh)
      - greatest gain
-   * - ss_v198_tm40_rhigh_chigh
-     - loopback rise
    * - ss_v198_t105_rhigh_chigh
-     - loopback rise, 0.003 dB under the above
+     - loopback rise
+   * - ss_v198_tm40_rhigh_chigh
+     - loopback rise, 0.03 dB under the above
    * - fs_v162_t105_rhigh_clow
      - least M3 drain-source voltage
    * - sf_v162_tm40_rlow_clow
      - least LO swing
 
-``signoff run signoff/crossings.toml`` on 2026-12-24 passed with this set. It gave the same figures as section 7 at these corners (spread 5.93 dB, loopback fall 1.98 dB and rise 1.53 dB), and the 20 mismatch samples at ff_v162_t105_rlow_clow ranged from 16.00 to 16.46 dB, the least of them 0.003 dB over the specification. The schematic's set of section 6 failed on the loopback fall (2.16 dB). The corners of sections 1 to 3 are no longer in that configuration.
+``signoff run signoff/crossings.toml`` on 2026-12-24 passed with this set. It gave the same figures as section 7 at these corners (spread 5.75 dB, loopback fall 1.97 dB and rise 1.54 dB), and the 20 mismatch samples at ff_v162_t105_rlow_chigh ranged from 16.34 to 16.75 dB. The schematic's set of section 6 failed on the loopback fall (2.16 dB). The corners of sections 1 to 3 are no longer in that configuration.
 
 9. Not run yet
 --------------

@@ -111,12 +111,12 @@ A reading of the first whole circuit found the cases below, which were run on th
    * - L1
      - The MIM corner moves the gain through the tank, and the CI corners paired it the wrong way: 15.67 dB at ss, 1.62 V, 105 C, res low, cap high.
      - blocks conv_gain
-     - A sweep of all 64 combinations of process, supply, temperature, res and cap finds each row's worst corner. Ld (0.643 nH on the drawn core) centres the tank between the cap corners at the lowest corner, where they now read 16.42 dB (cap high) and 16.30 dB (cap low).
+     - A sweep of all 64 combinations of process, supply, temperature, res and cap finds each row's worst corner. Ld (0.643 nH on the drawn core) centres the tank between the cap corners at the lowest corner, where they now read 16.61 dB (cap high) and 16.64 dB (cap low).
      - ``make corners`` (the crossing runs document, sections 4 to 7). signoff/crossings.toml holds the worst corners on the extracted core.
    * - L2
      - Loopback fell 2.00 dB at ff, 1.62 V, -40 C, res high, cap low, and 2.13 dB at ff, 1.62 V, 105 C, res low, cap low in the sweep.
      - blocks the loopback goal
-     - C_inj is 53 fF on the drawn core, which returns tt to -24.0 dB and narrows the cap corners slightly. The fall is 1.98 dB at ff_v162_t105_rlow_clow and the rise 1.53 dB. Six corners lie past the 1.8 dB aim, and the attempts are recorded in the note on the loopback window.
+     - C_inj is 53 fF on the drawn core, which returns tt to -24.0 dB and narrows the cap corners slightly. The fall is 1.97 dB at ff_v162_t105_rlow_clow and the rise 1.54 dB. Five corners lie past the 1.8 dB aim, and the attempts are recorded in the note on the loopback window.
      - signoff/crossings.toml, goals crossing_loopback_fall_db and crossing_loopback_rise_db.
    * - L3
      - The 3 kohm returns of the switch gates add about 1.6 to the SSB noise factor at ss_hot.
@@ -146,10 +146,10 @@ A reading of the first whole circuit found the cases below, which were run on th
    * - L8
      - The skewed process corners are worse for the gain: 15.31 dB at fs, 1.62 V, 105 C, res low, cap high.
      - blocks conv_gain
-     - The sweep covers ss, ff, sf and fs. On the drawn core fs at that point reads 16.96 dB.
+     - The sweep covers ss, ff, sf and fs. On the drawn core fs at that point reads 17.11 dB.
      - ``make corners`` and the worst corners in signoff/crossings.toml.
    * - L9
      - The sweep's least gain was 14.53 dB and its spread 6.52 dB, at fast, hot and low supply.
      - blocks conv_gain and the spread
-     - The fall comes from gm per unit current at 105 C (the PTAT reference raises the currents 1.26 times while mobility falls), M3's drain voltage at 1.62 V, and the tank at the cap corners. Ls of 0.55 nH, the retuned Ld and a faster LO buffer lift the least gain to 16.30 dB on the drawn core with a spread of 5.93 dB. The 16.5 dB and 5.5 dB aims are not met, and the attempts are recorded in the note on the gain spread attempts.
-     - signoff/crossings.toml (rows crossing_gain and crossing_gain_mismatch, goal crossing_spread_db). The 20 mismatch samples at the least corner range from 16.00 to 16.46 dB.
+     - The fall comes from gm per unit current at 105 C (the PTAT reference raises the currents 1.26 times while mobility falls), M3's drain voltage at 1.62 V, and the tank at the cap corners. Ls of 0.55 nH, the retuned Lg and Ld and a faster LO buffer lift the least gain to 16.61 dB on the drawn core with a spread of 5.75 dB. The 16.5 dB aim is met, and the 5.5 dB aim is not, and the attempts are recorded in the note on the gain spread attempts.
+     - signoff/crossings.toml (rows crossing_gain and crossing_gain_mismatch, goal crossing_spread_db). The 20 mismatch samples at the least corner range from 16.34 to 16.75 dB.

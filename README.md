@@ -41,23 +41,23 @@ The table gives every row of the specification with its worst figure over the sp
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Conversion gain, whole circuit at tt | 16 dB or more | 20.8 dB | tt | extracted core |
-| Conversion gain, every corner | 16 dB or more | 17.1 dB | ss_cold | extracted core |
-| Gain spread over the corners | 6 dB or less | 5.1 dB | 17.1 to 22.2 dB | extracted core |
-| S11, 2.40 to 2.48 GHz | -7 dB or better | -12.9 dB | ss_cold | extracted core |
+| Conversion gain, whole circuit at tt | 16 dB or more | 21.1 dB | tt | extracted core |
+| Conversion gain, every corner | 16 dB or more | 17.4 dB | ss_cold | extracted core |
+| Gain spread over the corners | 6 dB or less | 4.9 dB | 17.4 to 22.4 dB | extracted core |
+| S11, 2.40 to 2.48 GHz | -7 dB or better | -12.3 dB | ss_cold | extracted core |
 | LNA stability, least mu, 0.1 to 10 GHz | 1 or more | 1.031 | ss_hot, at 10 GHz | extracted core |
 | SSB noise figure | 10 dB or less | not measured | | model, not built |
 | IIP3 | -18 dBm or more | not measured | | model, not built |
 | Model gain against transistors | 1 dB or less | not measured | | model, not built |
 | Loopback coupling at tt | -24 dB by design | -24.0 dB | tt | extracted core |
-| Loopback, rise and fall from tt | 2 dB or less | 1.46 dB, 1.52 dB | ss_hot, ss_cold | extracted core |
+| Loopback, rise and fall from tt | 2 dB or less | 1.46 dB, 1.48 dB | ss_hot, ss_cold | extracted core |
 | Power at 1.8 V, 27 C, tt | 22 mW or less | 21.5 mW | tt | extracted core |
 | LNA width, noise figure over the sweep's least | 0.1 dB or less | 0.00 dB | tt | block schematics |
 | Transconductor width, gain below the sweep's most | 0.2 dB or less | 0.03 dB | tt | block schematics |
 | Injector's added noise figure (stretch) | 0.3 dB or less | 0.09 dB | ss_hot | block schematics |
 | LO feedthrough at the IF, 20 mismatch samples (reported) | none | -23.1 to -22.0 dBV | tt | extracted core |
 
-The highest gain, 22.22 dB at ff_cold, lies over the printed 22 dB of the gain_top row, which gates nothing. The project holds its own rows as well, taken from the budgets and the design review, from the same run.
+The highest gain, 22.36 dB at ff_cold, lies over the printed 22 dB of the gain_top row, which gates nothing. The project holds its own rows as well, taken from the budgets and the design review, from the same run.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -66,23 +66,23 @@ The highest gain, 22.22 dB at ff_cold, lies over the printed 22 dB of the gain_t
 | LO at the switch gates, smaller differential peak | 0.8 V or more | 0.88 V | ss_cold | extracted core |
 | Least M3 drain-source voltage | 0.3 V or more | 0.42 V | ss_hot | extracted core |
 | LNA current change in monitor mode | 1% or less | 0.84% | ss_cold | extracted core |
-| LNA gain to M3's gate (printed) | none | 14.5 to 16.9 dB | | extracted core |
+| LNA gain to M3's gate (printed) | none | 14.9 to 17.2 dB | | extracted core |
 | Least mu from 1 to 5 GHz (printed) | none | 1.044 | | extracted core |
-| IF offset over 20 mismatch samples, mean and sigma (printed) | none | 9.67 mV, 1.96 mV | tt | extracted core |
+| IF offset over 20 mismatch samples, mean and sigma (printed) | none | 9.70 mV, 1.95 mV | tt | extracted core |
 | IF shift from a 1 mV LO input step (printed) | none | -0.050 to 0.005 mV | | extracted core |
 
-A second configuration, signoff/crossings.toml, holds the conversion gain, M3's headroom, the LO swing and the loopback window at the worst corner of each row over a sweep of all 64 combinations of process (ss, ff, sf, fs), supply, temperature, res and cap, run on the extracted core by `make corners`. It also holds 20 mismatch samples of the gain at the corner of least gain, every one at 16 dB or more, the least only 0.003 dB over. `signoff run signoff/crossings.toml` on 2026-12-24 passed with the following figures.
+A second configuration, signoff/crossings.toml, holds the conversion gain, M3's headroom, the LO swing and the loopback window at the worst corner of each row over a sweep of all 64 combinations of process (ss, ff, sf, fs), supply, temperature, res and cap, run on the extracted core by `make corners`. It also holds 20 mismatch samples of the gain at the corner of least gain, every one at 16 dB or more (16.34 to 16.75 dB). `signoff run signoff/crossings.toml` on 2026-12-24 passed with the following figures.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Conversion gain, sweep's worst corners | 16 dB or more | 16.30 dB | ff_v162_t105_rlow_clow | extracted core |
-| Conversion gain, 20 mismatch samples there | 16 dB or more | 16.00 dB | sample 14 | extracted core |
-| Gain spread | 6 dB or less | 5.93 dB | 16.30 to 22.22 dB | extracted core |
-| Loopback, rise and fall from tt | 2 dB or less | 1.53 dB, 1.98 dB | ss_v198_tm40_rhigh_chigh, ff_v162_t105_rlow_clow | extracted core |
+| Conversion gain, sweep's worst corners | 16 dB or more | 16.61 dB | ff_v162_t105_rlow_chigh | extracted core |
+| Conversion gain, 20 mismatch samples there | 16 dB or more | 16.34 dB | sample 14 | extracted core |
+| Gain spread | 6 dB or less | 5.75 dB | 16.61 to 22.36 dB | extracted core |
+| Loopback, rise and fall from tt | 2 dB or less | 1.54 dB, 1.97 dB | ss_v198_t105_rhigh_chigh, ff_v162_t105_rlow_clow | extracted core |
 | Least M3 drain-source voltage | 0.3 V or more | 0.410 V | fs_v162_t105_rhigh_clow | extracted core |
 | LO swing | 0.8 V or more | 0.871 V | sf_v162_tm40_rlow_clow | extracted core |
 
-The drawn core was to keep 0.5 dB over 16 dB at every sweep corner, a spread of about 5.5 dB, the highest gain under 22 dB and the loopback within 1.8 dB of tt. Those margins are not met, and signoff/pending lists them with their best figures. doc/crossings.rst holds the sweep's table, each row's worst corner and each block's short bench at every sweep corner, and the design notes record the attempts. A third configuration, signoff/rx_core.toml (kind analog), holds the drawn core's DRC and LVS and its S11 at tt, ss_hot and ff_cold, and passed on 2026-12-24.
+The drawn core was to keep 0.5 dB over 16 dB at every sweep corner, a spread of about 5.5 dB, the highest gain under 22 dB and the loopback within 1.8 dB of tt. The gain keeps its 0.5 dB at every corner (16.61 dB at the least). The spread, the highest gain and the loopback's margin are not met, and signoff/pending lists them with their best figures. doc/crossings.rst holds the sweep's table, each row's worst corner and each block's short bench at every sweep corner, and the design notes record the attempts. A third configuration, signoff/rx_core.toml (kind analog), holds the drawn core's DRC and LVS and its S11 at tt, ss_hot and ff_cold, and passed on 2026-12-24.
 
 Rows and parts that are not met or not built yet are listed in signoff/pending, which CI prints.
 

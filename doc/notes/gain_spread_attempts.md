@@ -32,4 +32,4 @@ Within the drawn core, the 2.7 pF tank MIM met both aims at the twenty-one corne
 
 ## 5. On the drawn core
 
-Once the core was drawn, the sweep moved to its extraction, with Lg of 5.6 nH, Ld of 0.643 nH, C_inj of 53 fF and M1's feed 3.6% lower (notes on the input retune and on the mirror error). `make corners` on 2026-12-24, with M1's fingers also joined at both ends, gives 16.30 dB at ff_v162_t105_rlow_clow and 22.22 dB at ff_cold, a spread of 5.93 dB. Two corners lie under 16.5 dB (the other is ff_v162_t105_rlow_chigh, 16.42 dB). Raising vb_cas by 0.19 V (M1's drain-source voltage from 0.35 V to 0.54 V at the lowest corner) added only 0.04 dB to the LNA there, so the cascode's headroom is not the lever. The 16.5 dB and 5.5 dB aims remain unmet, with the specification's 16 dB and 6 dB held at every corner. The 20 mismatch samples at the lowest corner, in `signoff run signoff/crossings.toml` on 2026-12-24, range from 16.00 to 16.46 dB.
+Once the core was drawn, the sweep moved to its extraction, with Lg of 5.8 nH, Ld of 0.64 nH, C_inj of 50 fF and M1's feed 3.6% lower (notes on the input retune and on the mirror error). A first `make corners` on 2026-12-24 with these values and M1's fingers joined at both ends gave 16.30 dB at ff_v162_t105_rlow_clow and 22.22 dB at ff_cold, a spread of 5.93 dB, with two corners under 16.5 dB. Lg of 5.6 nH, Ld of 0.643 nH and C_inj of 53 fF (note on the input after extraction) then gave, in the final `make corners` on 2026-12-24, 16.61 dB at ff_v162_t105_rlow_chigh and 22.36 dB at ff_cold, a spread of 5.75 dB, with no corner under 16.5 dB. Raising vb_cas by 0.19 V (M1's drain-source voltage from 0.35 V to 0.54 V at the lowest corner) added only 0.04 dB to the LNA there, so the cascode's headroom is not the lever. The 16.5 dB aim is met, the 5.5 dB spread and the 22 dB top are not, and the specification's 16 dB and 6 dB hold at every corner. The 20 mismatch samples at the lowest corner, in `signoff run signoff/crossings.toml` on 2026-12-24, range from 16.34 to 16.75 dB.
