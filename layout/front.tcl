@@ -167,25 +167,21 @@ proc draw_front {} {
         }
     }
 
-    # source s1 on even stripes of M1, mid on odd ones
-    for {set k 0} {$k <= $nf1} {incr k} {
-        set x [apply $stripe $cx1 $nf1 $k]
-        set y1 [expr {$k % 2 == 0 ? $cy1 - 2.3 : $cy1 + 0.35}]
-        apply $rect $snap metal1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y1 + 2.01}]
-        apply $rect $snap via1   [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y1 + 1.95}]
+    # stripes to metal 2, even ones down and odd ones up: s1 and mid on M1,
+    # mid and d2 on M2
+    foreach {cx cy nf} [list $cx1 $cy1 $nf1 $cx2 $cy2 $nf2] {
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [apply $stripe $cx $nf $k]
+            set y1 [expr {$k % 2 == 0 ? $cy - 2.3 : $cy + 0.35}]
+            apply $rect $snap metal1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y1 + 2.01}]
+            apply $rect $snap via1   [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y1 + 1.95}]
+        }
     }
     set m1x1 [expr {$cx1 - $nf1 / 2.0 * 0.48 - 0.2}]
     set m1x2 [expr {$cx1 + $nf1 / 2.0 * 0.48 + 0.2}]
     apply $rect $snap metal2 $m1x1 [expr {$cy1 - 2.4}] $m1x2 [expr {$cy1 - 0.2}]
     apply $rect $snap metal2 $m1x1 [expr {$cy1 + 0.2}] $m1x2 [expr {$cy1 + 2.4}]
 
-    # mid on even stripes of M2, d2 on odd ones
-    for {set k 0} {$k <= $nf2} {incr k} {
-        set x [apply $stripe $cx2 $nf2 $k]
-        set y1 [expr {$k % 2 == 0 ? $cy2 - 2.3 : $cy2 + 0.35}]
-        apply $rect $snap metal1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y1 + 2.01}]
-        apply $rect $snap via1   [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y1 + 1.95}]
-    }
     set m2x1 [expr {$cx2 - $nf2 / 2.0 * 0.48 - 0.2}]
     set m2x2 [expr {$cx2 + $nf2 / 2.0 * 0.48 + 0.2}]
     apply $rect $snap metal2 $m2x1 [expr {$cy1 + 0.2}] $m2x2 [expr {$cy2 - 0.2}]

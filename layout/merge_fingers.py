@@ -9,7 +9,6 @@
 # and every other line pass through unchanged, so the capacitance is Magic's.
 
 import argparse
-import re
 import sys
 from collections import OrderedDict
 
@@ -24,10 +23,6 @@ def parameters(words):
             raise ValueError(f"not a parameter: {word}")
         values[name.lower()] = value
     return values
-
-
-def number(text):
-    return float(text)
 
 
 def join_lines(lines):
@@ -67,15 +62,15 @@ def merge(lines):
             drain, gate, source, bulk, model = words[1:6]
             values = parameters(words[6:])
             fingers = int(values.get("nf", "1"))
-            finger_width = number(values["w"]) / fingers
+            finger_width = float(values["w"]) / fingers
             key = (model, gate, bulk, frozenset((drain, source)),
-                   round(number(values["l"]), 4), round(finger_width, 4))
+                   round(float(values["l"]), 4), round(finger_width, 4))
             group = mosfets.setdefault(key, {"drain": drain, "source": source, "fingers": 0,
                                              "areas": {}, "perimeters": {}})
             group["fingers"] += fingers
             for node, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-                group["areas"][node] = group["areas"].get(node, 0.0) + number(values.get(area, "0"))
-                group["perimeters"][node] = group["perimeters"].get(node, 0.0) + number(values.get(perimeter, "0"))
+                group["areas"][node] = group["areas"].get(node, 0.0) + float(values.get(area, "0"))
+                group["perimeters"][node] = group["perimeters"].get(node, 0.0) + float(values.get(perimeter, "0"))
             continue
 
         body.append(line)

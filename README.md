@@ -82,6 +82,16 @@ A second configuration, signoff/crossings.toml, holds the conversion gain, M3's 
 | Least M3 drain-source voltage | 0.3 V or more | 0.410 V | fs_v162_t105_rhigh_clow | extracted core |
 | LO swing | 0.8 V or more | 0.871 V | sf_v162_tm40_rlow_clow | extracted core |
 
+Over the whole sweep (`make corners` on 2026-12-24, extracted core) the gain, headroom, LO swing and loopback are worst at the corners above, and the blocks' short benches are worst as the following table gives. These are the worst figures of the design.
+
+| Row | Limit | Worst over the sweep | Where | Source |
+|---|---|---|---|---|
+| S11, 2.40 to 2.48 GHz | -7 dB or better | -11.0 dB | ff_v162_t105_rlow_clow | extracted core |
+| Least mu, 0.1 to 10 GHz | 1 or more | 1.031 | ss_v162_tm40_rlow_chigh | extracted core |
+| Mirror error of M1 and M3 | 10% or less | 8.2% | fs_v162_tm40_rhigh_clow, 1.98 V | extracted core |
+| LNA current change in monitor mode | 1% or less | 0.91% | ss_v162_tm40_rhigh_clow | extracted core |
+| Injector's added noise figure (stretch) | 0.3 dB or less | 0.11 dB | ff_v162_t105_rlow_chigh | block schematics |
+
 The drawn core was to keep 0.5 dB over 16 dB at every sweep corner, a spread of about 5.5 dB, the highest gain under 22 dB and the loopback within 1.8 dB of tt. The gain keeps its 0.5 dB at every corner (16.61 dB at the least). The spread, the highest gain and the loopback's margin are not met, and signoff/pending lists them with their best figures. doc/crossings.rst holds the sweep's table, each row's worst corner and each block's short bench at every sweep corner, and the design notes record the attempts. A third configuration, signoff/rx_core.toml (kind analog), holds the drawn core's DRC and LVS and its S11 at tt, ss_hot and ff_cold, and passed on 2026-12-24.
 
 Rows and parts that are not met or not built yet are listed in signoff/pending, which CI prints.
