@@ -1,6 +1,6 @@
 bias: branch currents against the reference at the corner supply, 1.62 V and 1.98 V
 
-.param rf_emf=0 lo_emf=0 test_emf=0 loop_level=0 mon_level=0
+.param rf_emf=0 lo_emf=0 test_emf=0 loop_level=0 mon_level=0 iref_ptat=1
 .include $ROOT/benches/ports.inc
 .include $ROOT/benches/fixture.inc
 

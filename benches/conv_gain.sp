@@ -4,7 +4,7 @@ conv_gain: conversion gain from the antenna port to the differential IF
 * Stimulus
 * ------------------------------------------------------------------------------
 * -60 dBm and 0 dBm available from 50 ohm, as EMF amplitudes
-.param rf_emf=632.46u lo_emf=0.63246 test_emf=0 loop_level=0 mon_level=0
+.param rf_emf=632.46u lo_emf=0.63246 test_emf=0 loop_level=0 mon_level=0 iref_ptat=1
 
 * ------------------------------------------------------------------------------
 * Receiver and bench

@@ -12,8 +12,8 @@
 vsup    supply    0          {vdd}
 Rsup    supply    vdd        1
 
-* reference current, PTAT from the SoC
-Biref   vdd       iref       i=100u*(temper+273.15)/300.15
+* reference current, PTAT from the SoC, or constant with iref_ptat=0
+Biref   vdd       iref       i={100u*(1+iref_ptat*((temper+273.15)/300.15-1))}
 Rref    vdd       iref       1meg
 Xbias   iref      vb_lna     vb_cas  vb_gm  vb_lo  vdd  0  bias
 

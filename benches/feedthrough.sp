@@ -1,6 +1,6 @@
 feedthrough: LO at the IF with the LO alone, one mismatch sample a run
 
-.param rf_emf=0 lo_emf=0.63246 test_emf=0 loop_level=0 mon_level=0
+.param rf_emf=0 lo_emf=0.63246 test_emf=0 loop_level=0 mon_level=0 iref_ptat=1
 .include $ROOT/benches/ports.inc
 .include $ROOT/benches/fixture.inc
 

@@ -13,8 +13,8 @@
 vsup    supply    0          {vdd}
 Rsup    supply    vdd        1
 
-* reference current, PTAT from the SoC
-Biref   vdd       iref_src   i=100u*(temper+273.15)/300.15
+* reference current, PTAT from the SoC, or constant with iref_ptat=0
+Biref   vdd       iref_src   i={100u*(1+iref_ptat*((temper+273.15)/300.15-1))}
 vref    iref_src  iref       0
 Rref    vdd       iref       1meg
 

@@ -4,6 +4,7 @@ injector_nf: LNA noise figure with and without the injector on the block schemat
 * between two chains of the block schematics, included here. The drawn core's
 * own figure is printed beside it.
 
+.param iref_ptat=1
 .include $ROOT/benches/core_fixture.inc
 .include $ROOT/spice/lna.spice
 .include $ROOT/spice/gm_stage.spice

@@ -1,5 +1,6 @@
 lna_gain: LNA gain from the antenna port to M3's gate, in the core
 
+.param iref_ptat=1
 .include $ROOT/benches/core_fixture.inc
 
 vrf     src     0       dc 0  ac 1

@@ -1,6 +1,6 @@
 lo_step: LO swing, headroom and a 1 mV step at the LO input, whole receiver
 
-.param rf_emf=0 lo_emf=0.63246 test_emf=0 loop_level=0 mon_level=0
+.param rf_emf=0 lo_emf=0.63246 test_emf=0 loop_level=0 mon_level=0 iref_ptat=1
 .include $ROOT/benches/ports.inc
 .include $ROOT/benches/fixture.inc
 

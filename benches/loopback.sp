@@ -1,7 +1,7 @@
 loopback: test-mode IF over the antenna-path gain, -40 dBm at the test pin
 
 * antenna run first, -60 dBm at rf_in, test mode off
-.param rf_emf=632.46u lo_emf=0.63246 test_emf=0 loop_level=0 mon_level=0
+.param rf_emf=632.46u lo_emf=0.63246 test_emf=0 loop_level=0 mon_level=0 iref_ptat=1
 .include $ROOT/benches/ports.inc
 .include $ROOT/benches/fixture.inc
 

@@ -1,6 +1,6 @@
 s11: input match at the antenna port, 2.40 to 2.48 GHz
 
-.param loop_level=0 mon_level=0
+.param loop_level=0 mon_level=0 iref_ptat=1
 .include $ROOT/benches/fixture.inc
 
 * ------------------------------------------------------------------------------

@@ -1,5 +1,6 @@
 stability: Edwards-Sinsky mu of the LNA in the core with its coils, 0.1 to 10 GHz
 
+.param iref_ptat=1
 .include $ROOT/benches/core_fixture.inc
 
 * ------------------------------------------------------------------------------
