@@ -37,7 +37,7 @@ foreach supply 0 1.62 1.98
   let errors = vector(3)
   let errors[0] = 100 * (@r.xdut.xls.rloss[i] / (45 * reference) - 1)
   let errors[1] = 100 * (@r.xdut.xlsm.rloss[i] / (30 * reference) - 1)
-  let errors[2] = 100 * (@m.xdut.xlo.xm8.msky130_fd_pr__nfet_01v8[id] / (8 * reference) - 1)
+  let errors[2] = 100 * (@m.xdut.xlo.xm8.msky130_fd_pr__nfet_01v8[id] / (10 * reference) - 1)
   set result = $curplot
   setplot const
   let lna_pct = {$result}.errors[0]
