@@ -1,0 +1,26 @@
+# Noise figure at ss_hot
+
+## 1. Observation
+
+The first run of the model (`signoff sim signoff/dolmen_rx.toml model` at each corner on 2026-12-24, extracted core, first LO buffer) gave an SSB noise figure of 9.01 dB at tt, 8.42 dB at ss_cold, 14.38 dB at ss_hot and 9.61 dB at ff_cold, against the specification's 10 dB. tt and ff_cold came within 1 dB of the limit as well.
+
+## 2. Cause
+
+At ss_hot 65% of the noise factor came from the LO buffer's first stage, above all the thermal noise of the 10 kohm gate bias resistors XRg6 and XRg7 (about 5 each, in units of the antenna's own share) and the flicker noise of XM6 and XM7 (3.4 to 3.7 each). Their noise at the 2 MHz IF passed the 29 MHz high-pass of the switch-gate coupling about 23 dB down, met the buffer's gain on the way, and converted straight to the IF at each LO transition through the mean slope of the switching function. The same path carried the first stage's 40 mV DC difference, which skewed the LO's duty cycle (the design note on the symmetric LO drive).
+
+After the buffer was revised (its first stage quieter and AC-coupled to the second), the largest shares at ss_hot are the switching pair's own flicker noise during its transitions (about 2.2 each for the two switches) and the switch-gate returns (about 1.1 each). Both reach the IF through the mean slope of the switching function, so they grow with the tail current and fall with the LO's slope at the crossings. At ss_hot the LO is slowest (switching efficiency 0.80, against 0.96 at tt), and hot resistors and slow devices sit at the same corner.
+
+## 3. Attempts
+
+Each attempt below was run with the model bench at ss_hot, and at tt where shown.
+
+| Attempt | NF at ss_hot (dB) | Other figures | Why it missed |
+|---|---|---|---|
+| LO buffer revised: XRg6 and XRg7 2 kohm, XM6 and XM7 smaller, MIM coupling between the stages (kept) | 10.85 | 7.46 dB at tt, IIP3 -15.0 dBm at ss_hot | switching pair flicker and gate returns now lead |
+| kept buffer's predecessor with gate returns of 1.5 kohm in place of 3 kohm | 11.41 against 11.46 | switching efficiency 0.72 against 0.77 | the returns load the buffer, and the smaller LO slope gives back what the returns saved |
+| M3's current about halved (its replica drawn 19.44 um in 4 fingers) | 9.28 | gain 1.3 dB lower at tt (19.67 dB on transistors) | the least-gain corner of the sweep (16.61 dB, 16.34 dB over mismatch) has no 1.3 dB to give |
+| Lsm 0.15 nH in place of 1.5 nH | 9.99 | IIP3 -19.1 dBm at ss_hot | IIP3 under the specification's -18 dBm |
+
+## 4. Status
+
+The noise figure is met at tt, ss_cold and ff_cold and missed at ss_hot, where it stays in signoff/pending with its best figure. Outside the drawn core nothing more was found: more LO slope needs more buffer current, and the buffer has about 0.7 mW of the 22 mW budget left at tt. The open route is inside the core, a switching pair with more gate area for its flicker noise, retuned with the LO buffer so that the LO swing keeps its 0.8 V.
