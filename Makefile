@@ -7,6 +7,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: gain test pytest gds layout signoff plots crossings corners clean
+.PHONY: two_tone mode_change constant_current datasheet_plots
 
 # whole receiver at the typical corner
 gain:
@@ -47,6 +48,15 @@ plots: gds
 	$(PYTHON) doc/plot_sizing.py
 	$(PYTHON_EXE) doc/plot_layout.py
 
+# datasheet curves from fresh runs, outside CI; the noise shares read the
+# model's runs of the last signoff run
+datasheet_plots: layout
+	signoff sim signoff/dolmen_rx.toml s11 --corner tt,ss_cold,ss_hot,ff_cold -j 1 --out build/s11
+	$(PYTHON) doc/plot_s11.py build/s11 doc/s11.png
+	$(PYTHON) meas/gain_frequency.py --jobs 2 --runs build/gain_frequency
+	$(PYTHON) doc/plot_gain_frequency.py build/gain_frequency/gain_frequency.csv doc/gain_frequency.png
+	$(PYTHON) doc/plot_noise_shares.py
+
 # each block's shortest bench once at the crossings, outside CI
 CROSSINGS := $(shell sed -n 's/^name *= *"\([a-z0-9_]*_v[0-9]*_.*\)"/\1/p' signoff/crossings.toml)
 BLOCK_BENCHES := s11 stability bias lo_step injector_nf lna_gain
@@ -64,6 +74,73 @@ crossings:
 corners: layout
 	$(PYTHON) meas/corners.py --jobs 4
 	$(PYTHON) meas/corners.py --jobs 4 --benches s11,stability,bias,injector_nf --table blocks.csv
+
+# two equal tones at -30 and -40 dBm each, and one tone at -30 dBm for the
+# floor at the product lines, at tt and a second corner, outside CI
+TWO_TONE_CORNER ?= ss_hot
+TWO_TONE_EMFS   := 20m 6.3246m
+TWO_TONE_SINGLE := 20m
+TWO_TONE_PLAN   := --tones 2.451e9 2.452e9 --lo 2.449e9
+TWO_TONE_READ   := $(TWO_TONE_PLAN) --start 800e-9 --stop 2800e-9
+
+two_tone:
+	rm -rf build/two_tone
+	mkdir -p build/two_tone
+	@for corner in tt $(TWO_TONE_CORNER); do \
+		for level in $(TWO_TONE_EMFS) single; do \
+			if [ $$level = single ]; then \
+				at="--at rf_emf=$(TWO_TONE_SINGLE) --at rf2_emf=0"; \
+			else \
+				at="--at rf_emf=$$level"; \
+			fi; \
+			out=build/two_tone/$$corner.$$level; \
+			/usr/bin/time -a -o build/two_tone/cpu.txt -f "$$corner $$level %U s user %S s system" \
+				signoff sim signoff/dolmen_rx.toml two_tone --corner $$corner -j 1 $$at --out $$out \
+				|| exit 1; \
+			$(PYTHON) meas/two_tone.py $$out/spec/two_tone/*/two_tone.txt $(TWO_TONE_READ) \
+				--table build/two_tone/two_tone.csv build/two_tone/one_tone.csv --corner $$corner \
+				> /dev/null || exit 1; \
+		done; \
+	done
+	cat build/two_tone/cpu.txt build/two_tone/two_tone.csv build/two_tone/one_tone.csv
+	$(PYTHON) meas/two_tone.py --split build/two_tone/two_tone.csv build/two_tone/orders.csv $(TWO_TONE_PLAN)
+	$(PYTHON) doc/plot_two_tone.py build/two_tone/two_tone.csv doc/two_tone.png
+
+# IF settling after test_mon and then test_loop rise, at tt and at ff_cold,
+# where the monitor change settled slowest of the four corners, outside CI
+MODE_CHANGE_CORNERS ?= tt ff_cold
+
+mode_change:
+	rm -rf build/mode_change
+	mkdir -p build/mode_change
+	@for corner in $(MODE_CHANGE_CORNERS); do \
+		/usr/bin/time -a -o build/mode_change/cpu.txt -f "$$corner %U s user %S s system" \
+			signoff sim signoff/dolmen_rx.toml mode_change --corner $$corner -j 1 \
+			--out build/mode_change/$$corner || exit 1; \
+	done
+	cat build/mode_change/cpu.txt
+
+# conversion gain, LO swing and M3 headroom at the four corners, and power at
+# tt, with a constant 100 uA reference and with the PTAT one, outside CI.
+# signoff sim exits 1 when a row is missed, which the constant reference may
+# do, so the table's script is the check: it fails on any missing figure.
+CONSTANT_CURRENT_CORNERS := tt ss_cold ss_hot ff_cold
+
+constant_current:
+	rm -rf build/constant_current
+	mkdir -p build/constant_current
+	@for reference in constant ptat; do \
+		if [ $$reference = constant ]; then at="--at iref_ptat=0"; else at=""; fi; \
+		out=build/constant_current/$$reference; \
+		/usr/bin/time -a -o build/constant_current/cpu.txt -f "$$reference conv_gain %U s user %S s system" \
+			signoff sim signoff/dolmen_rx.toml conv_gain -j 2 $$at --out $$out/conv_gain \
+			--corner $$(echo $(CONSTANT_CURRENT_CORNERS) | tr ' ' ',') || true; \
+		/usr/bin/time -a -o build/constant_current/cpu.txt -f "$$reference power %U s user %S s system" \
+			signoff sim signoff/dolmen_rx.toml power --corner tt -j 1 $$at --out $$out/power || true; \
+	done
+	cat build/constant_current/cpu.txt
+	$(PYTHON) meas/constant_current.py build/constant_current --corners $(CONSTANT_CURRENT_CORNERS) \
+		--table build/constant_current/table.csv
 
 clean:
 	rm -rf build

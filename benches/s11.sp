@@ -19,5 +19,10 @@ sp lin 81 2.40e9 2.48e9
 let s11_trace = db(s_1_1)
 let s11_db = vecmax(s11_trace)
 echo "s11_db = $&s11_db"
+
+* trace for the datasheet curve
+set wr_singlescale
+set wr_vecnames
+wrdata s11.txt s11_trace
 .endc
 .end

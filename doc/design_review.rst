@@ -41,7 +41,7 @@ The table lists every finding, whether it is covered now, and what covers it.
      - ``.noise`` at 105 C gives the source its noise at 378 K, which reads the noise figure low.
      - misleads noise_figure
      - Every ``.noise`` deck makes the source resistor noiseless and adds 4 k 290 K Rs in the figure.
-     - Covered in lna_sizing and injector_nf. The model's pad test waits for the model.
+     - Covered in lna_sizing, injector_nf and the model. tests/test_model.py runs a matched 6 dB pad at 105 C through ngspice, which reads 6.89 dB, and a reading of 6.0 dB fails.
    * - R6
      - The first corner set never ran the largest and smallest I R drops, and the IF common mode could not hold.
      - costs headroom and LO swing
@@ -56,7 +56,7 @@ The table lists every finding, whether it is covered now, and what covers it.
      - The model's formula and the gain script could read several dB off, and a 20 ns window held 48.98 LO periods.
      - model_gain and the gain row
      - gain.py divides by the measured port amplitude, and every window must hold whole periods.
-     - Covered by tests/test_gain.py (2/pi from ideal switching, a mismatched port, a truncated window). The model's formula waits for the model.
+     - Covered by tests/test_gain.py (2/pi from ideal switching, a mismatched port, a truncated window) and tests/test_model.py (2/pi from an ideal pair). The model is written with (2/pi), eta and the single-ended Z_if, and the model_gain row holds it within 1 dB of the transistors at every corner.
    * - R9
      - In a single-balanced mixer the LO at the IF is set by the topology, so the mismatch run prints one number.
      - minor
@@ -97,7 +97,7 @@ A second reading of the plan raised two cases, both worked here by simulation. B
 3. The first circuit
 --------------------
 
-A reading of the first whole circuit found the cases below, which were run on the schematic at the corners named. The fixes were then made and checked on the drawn core's extraction. L3, L5 and L6 wait for the model and the runs that come with it.
+A reading of the first whole circuit found the cases below, which were run on the schematic at the corners named. The fixes were then made and checked on the drawn core's extraction, and L3, L5 and L6 with the model and the runs that came with it.
 
 .. list-table::
    :header-rows: 1
@@ -121,8 +121,8 @@ A reading of the first whole circuit found the cases below, which were run on th
    * - L3
      - The 3 kohm returns of the switch gates add about 1.6 to the SSB noise factor at ss_hot.
      - costs the noise_figure margin
-     - Waits for the model, which will carry the term at every corner.
-     - The model's noise shares, not built yet (signoff/pending).
+     - The model carries the returns at every corner and prints each block's share. At ss_hot they are the second largest, after the switching pair's flicker noise, and the noise figure misses the specification there (design note on the noise figure at ss_hot).
+     - The model's noise shares (row noise_figure, in signoff/pending at ss_hot).
    * - L4
      - The least mu, 1.034, lies at the sweep's 10 GHz end, a passive floor.
      - misleads lna_stability
@@ -131,13 +131,13 @@ A reading of the first whole circuit found the cases below, which were run on th
    * - L5
      - The LO's duty imbalance passes M3's 1 MHz IM2 beat to the IF and gives about 8 mV of IF offset.
      - misleads iip3 and costs its margin
-     - Waits for the symmetric LO drive and the model's IM2 path. The offset is now printed over mismatch.
-     - feedthrough: mean IF offset 9.67 mV and sigma 1.96 mV over 20 samples at tt (rows if_offset_mean and if_offset_sigma). The two-tone run is not built yet.
+     - The LO buffer's stages are coupled through MIMs, so the second stage switches at the zero crossings (design note on the symmetric LO drive). The model carries M3's beat and the switching pair's square term through the switching function's mean, and reads its tones at -30 dBm, where the 1 MHz line's slope is near 3.
+     - feedthrough: mean IF offset 1.12 mV and sigma 1.61 mV over 20 samples at tt (9.70 mV and 1.95 mV before). ``make two_tone`` at tt reads -11.61 dBm at 1 MHz with -30 dBm tones, against -11.7 dBm from the model (design note on the two-tone run).
    * - L6
      - When test_mon rises, vb_lna shares charge with the monitor load, and the gain settles within 0.1 dB only after about 0.6 us.
      - minor, undocumented mode change
-     - Waits for the mode-change bench and the datasheet.
-     - Not built yet.
+     - The datasheet states the settling after each change.
+     - ``make mode_change``: 676 ns after test_mon at tt and 768 ns at ff_cold, the slowest corner, and 250 ns after test_loop, which is the method's own resolution (design note on the mode change).
    * - L7
      - The LO swing, the loopback fall and the gain had little margin for the drawn core's capacitance.
      - costs margin

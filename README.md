@@ -96,7 +96,19 @@ The drawn core was to keep 0.5 dB over 16 dB at every sweep corner, a spread of 
 
 Rows and parts that are not met or not built yet are listed in signoff/pending, which CI prints.
 
-## 4. Use
+## 4. Model
+
+The model (model/) computes the receiver's conversion gain, SSB noise figure and IIP3 at one corner from block simulations at that corner, and runs as the command bench `model` in signoff/dolmen_rx.toml, on the extracted core with the LO buffer and the bias network on their schematics. It prints numbers only and exits non-zero when a simulation fails or an output is missing. Each run takes about 75 s of CPU.
+
+The gain is |A_lna| |Gm3| (2/pi) eta |Z_if|. A_lna (rf_in to M3's gate) and Gm3 (M3's gate to its drain current, probed by a 0 V source in the drain lead) come from an .ac of the whole receiver with the LO static, and Z_if is the single-ended IF load at 2 MHz. eta is the fundamental of the switching function over that of an ideal square wave. The switching function comes from 32 phases of one LO period: an LO-only transient gives the switch gate voltages at each phase, and the LO buffer is then frozen there (lo_in at the DC level that matches the phase, and every series MIM of the buffer held at its mean voltage through a 1 H choke and a source), where an .ac gives the pair's current split. The same bench runs the conv_gain transient of rx_top and reads it with meas/gain.py, and gain_error_db is the difference.
+
+The noise figure is an estimate from .noise and is labelled so. The antenna resistor is noiseless in every deck and the model adds its 290 K noise through the gain, whatever the corner. The devices ahead of the switching pair (LNA, transconductor, coils, injector, bias, and the gate resistance of each RF device from its fingers) are read as M3's drain current noise at the IF and at both sidebands of the LO's first, third, fifth and seventh harmonics, each passed by its switching coefficient. The switching pair, its gate returns, the loads and the LO buffer are read from .noise at the IF at each frozen phase, flicker included. Their white noise averages in power over the phases, and their low-frequency noise, which reaches the IF only through the mean of its transfer, averages in root density. The bench prints each block's share of the noise factor, and writes every source's part to noise_sources.csv in its run folder.
+
+The IIP3 is read for two tones of -30 dBm at 2.451 and 2.452 GHz with IM3 at 1 MHz. M1 and M3 are each a surface i(vgs, vbs) fitted to a DC sweep of a device copy at its operating point, driven by the gate and body voltages of the .ac and fed back through the loop impedances that a test current across the channel sees at RF, twice RF and the 1 MHz beat. Their third-order products come from the nonlinear current method, and the switching pair adds its own from DC sweeps of the tail current at each frozen phase. The three intercepts are cascaded in phase. M3's 1 MHz beat and the pair's square term pass to the IF through the switching function's mean, the LO's duty imbalance, and add to the IM3 line in phase. The bench prints the slope of that line against the tone level, which is 3 for a pure third-order product.
+
+tests/test_model.py checks the equations and readers on known answers: Friis and the intercept cascade for two unequal blocks in both orders, an ideal switching pair (2/pi), the intercept of a cubic device and the closed form with second-order feedback, a matched 6 dB pad at 105 C through ngspice (6.89 dB, and 6.0 dB must fail), and missing, garbled and failed simulation outputs.
+
+## 5. Use
 
 Two commands cover normal work, from the project's root. The first runs the whole receiver at tt and prints its conversion gain. The second runs the tests: the project's own script tests, the drawn core's GDS and extraction, then `signoff run` on every configuration in signoff/, then the pending list.
 
@@ -107,7 +119,7 @@ Two commands cover normal work, from the project's root. The first runs the whol
 
 The project needs `signoff`, the sign-off command installed on this machine, along with ngspice, Magic and the SKY130 kit under $PDK_ROOT. signoff builds nothing and judges the benches, rows, DRC and LVS. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-## 5. Repository
+## 6. Repository
 
 The repository is laid out as follows.
 
@@ -116,7 +128,8 @@ The repository is laid out as follows.
 | spice/ | one hand-written subcircuit a block, rx_core, rx_top and the coil model with its values |
 | layout/ | the Magic scripts of the core and the finger-merging script for its extraction |
 | benches/ | ngspice decks and the shared fixtures |
-| meas/ | FFT, gain, loopback, feedthrough and corner-sweep scripts |
+| model/ | the model: its block simulations, equations and bench |
+| meas/ | FFT, gain, loopback, feedthrough, two-tone, mode-change and corner-sweep scripts |
 | signoff/ | the three configurations, the copied limits and the pending list |
 | tests/ | pytest tests of the scripts, their cases, and the planted faults |
 | doc/ | design review, crossing runs, design notes, the sizing curves and the layout picture with their scripts |
