@@ -48,14 +48,15 @@ plots: gds
 	$(PYTHON) doc/plot_sizing.py
 	$(PYTHON_EXE) doc/plot_layout.py
 
-# datasheet curves from fresh runs, outside CI; the noise shares read the
-# model's runs of the last signoff run
+# datasheet curves from fresh runs, outside CI; the noise shares and the
+# characteristics tables read the last signoff run of every configuration
 datasheet_plots: layout
 	signoff sim signoff/dolmen_rx.toml s11 --corner tt,ss_cold,ss_hot,ff_cold -j 1 --out build/s11
 	$(PYTHON) doc/plot_s11.py build/s11 doc/s11.png
 	$(PYTHON) meas/gain_frequency.py --jobs 2 --runs build/gain_frequency
 	$(PYTHON) doc/plot_gain_frequency.py build/gain_frequency/gain_frequency.csv doc/gain_frequency.png
 	$(PYTHON) doc/plot_noise_shares.py
+	$(PYTHON) doc/characteristics.py
 
 # each block's shortest bench once at the crossings, outside CI
 CROSSINGS := $(shell sed -n 's/^name *= *"\([a-z0-9_]*_v[0-9]*_.*\)"/\1/p' signoff/crossings.toml)

@@ -15,7 +15,8 @@ CONFIGS = [
     ("rx_core",   "the drawn core alone"),
 ]
 
-SOURCES = {"extracted": "extracted core", "schematic": "schematic"}
+# rows whose benches run the block schematics in place of the drawn core
+BLOCK_SCHEMATICS = {"lna_width", "gm_width", "injector_nf"}
 
 
 def rows_of(config):
@@ -40,11 +41,12 @@ def limit(row):
     return text
 
 
-def source(row, netlists):
+def source(row):
     if row["figure"].startswith("model."):
         return "model, extracted core"
-    names = {SOURCES.get(netlist, netlist) for netlist in netlists}
-    return ", ".join(sorted(names))
+    if row["name"] in BLOCK_SCHEMATICS:
+        return "block schematics"
+    return "extracted core"
 
 
 def number(value):
@@ -66,7 +68,7 @@ def table(config, caption, values):
             worst = max(found, key=lambda item: item[1]) if "max" in row else min(found, key=lambda item: item[1])
             cells = [number(min(numbers)), number(typical[0]) if len(typical) == 1 else "",
                      number(max(numbers)), worst[0] if ("min" in row or "max" in row) else "",
-                     source(row, {netlist for _, _, netlist in found})]
+                     source(row)]
         lines += [f"   * - {row['name']}", f"     - {limit(row)}", f"     - {row.get('unit', '')}"]
         lines += [f"     - {cell}" for cell in cells]
     return lines

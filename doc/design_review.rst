@@ -26,7 +26,7 @@ The table lists every finding, whether it is covered now, and what covers it.
      - A terminated LO input lets the LO path's noise reach the IF at twice the source's share.
      - blocks noise_figure
      - The LO input is unterminated. The switches are 0.3 um long and see 0.87 V or more. The LO path is AC-coupled, so its DC gain is zero.
-     - Partly covered. lo_step adds a 1 mV step at lo_in on the whole receiver: the IF moves by 0.05 mV or less once settled at every corner. The noise share waits for the model.
+     - Covered. lo_step adds a 1 mV step at lo_in on the whole receiver: the IF moves by 0.05 mV or less once settled at every corner. The model prints the LO buffer's share of the noise factor: 0.045 at tt and 0.12 at ss_hot with the revised buffer, after its first stage was quieted (design note on the LO path's noise).
    * - R3
      - A 40 fF MIM alone moves the loopback coupling by 3.2 dB over the corners.
      - blocks the loopback row

@@ -2,8 +2,7 @@
 # plot_noise_shares.py    the noise factor's shares at each corner
 # ------------------------------------------------------------------------------
 
-import csv
-import math
+import re
 import sys
 from pathlib import Path
 
@@ -12,44 +11,45 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-RUN = "build/signoff/dolmen_rx/spec/model/{corner}/noise_sources.csv"
+RUN = "{build}/dolmen_rx/spec/model/{corner}/command.log"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 SHOWN = 7
 
 
-def shares(corner):
-    path = Path(RUN.format(corner=corner))
+def shares(build, corner):
+    """The model bench's printed shares of the noise factor, and its noise figure."""
+    path = Path(RUN.format(build=build, corner=corner))
     if not path.is_file():
         sys.exit(f"{path} is missing: run signoff run signoff/dolmen_rx.toml first")
-    groups = {"antenna, signal band": 1.0}
-    with path.open() as table:
-        for row in csv.DictReader(table):
-            groups[row["group"]] = groups.get(row["group"], 0.0) + float(row["share_of_factor"])
-    if len(groups) < 3:
-        sys.exit(f"{path} holds too few sources")
-    return groups
+    text = path.read_text()
+    groups = {name: float(value) for name, value in re.findall(r"^nf_share_(\w+) = (\S+)$", text, re.M)}
+    figure = re.search(r"^nf_ssb_db = (\S+)$", text, re.M)
+    if len(groups) < 3 or not figure:
+        sys.exit(f"{path} holds no noise shares")
+    if abs(sum(groups.values()) - 1) > 0.01:
+        sys.exit(f"{path}: the shares add up to {sum(groups.values()):.3f}")
+    return groups, float(figure[1])
 
 
-factors = {corner: shares(corner) for corner in CORNERS}
+build = sys.argv[1] if len(sys.argv) > 1 else "build/signoff"
+factors = {corner: shares(build, corner) for corner in CORNERS}
 largest = {}
-for groups in factors.values():
+for groups, _ in factors.values():
     for name, value in groups.items():
-        largest[name] = max(largest.get(name, 0.0), value / sum(groups.values()))
+        largest[name] = max(largest.get(name, 0.0), value)
 names = sorted(largest, key=lambda name: -largest[name])[:SHOWN]
 
 figure, axes = plt.subplots(figsize=(7.0, 3.6), dpi=100)
 colours = plt.get_cmap("tab10").colors
 for row, corner in enumerate(CORNERS):
-    groups = factors[corner]
-    total = sum(groups.values())
+    groups, noise_figure = factors[corner]
     left = 0.0
     for index, name in enumerate(names + ["other"]):
-        value = groups.get(name, 0.0) if name != "other" else total - sum(groups.get(n, 0.0) for n in names)
-        share = value / total
+        share = groups.get(name, 0.0) if name != "other" else 1 - sum(groups.get(n, 0.0) for n in names)
         axes.barh(row, share, left=left, color=colours[index % 10] if name != "other" else "0.8",
                   label=name.replace("_", " ") if row == 0 else None)
         left += share
-    axes.text(1.01, row, f"{10 * math.log10(total):.2f} dB", va="center", fontsize=8)
+    axes.text(1.01, row, f"{noise_figure:.2f} dB", va="center", fontsize=8)
 axes.set_yticks(range(len(CORNERS)), CORNERS)
 axes.set_xlim(0, 1)
 axes.invert_yaxis()

@@ -37,52 +37,52 @@ The picture is drawn by doc/plot_layout.py from the GDS that `make layout` built
 
 ## 3. Results
 
-The table gives every row of the specification with its worst figure over the specification's four corners (tt; ss_cold ss 1.62 V -40 C res and cap low; ss_hot ss 1.62 V 105 C res and cap high; ff_cold ff 1.98 V -40 C res and cap high). The core rows run on the extracted core, with the LO buffer and the bias network on their schematics, from `signoff run signoff/dolmen_rx.toml` on 2026-12-24. The two sizing rows run on the block schematics, since they sweep the widths. The model does not exist yet.
+The table gives every row of the specification with its worst figure over the specification's four corners (tt; ss_cold ss 1.62 V -40 C res and cap low; ss_hot ss 1.62 V 105 C res and cap high; ff_cold ff 1.98 V -40 C res and cap high). The core rows run on the extracted core, with the LO buffer and the bias network on their schematics, from `signoff run signoff/dolmen_rx.toml` in the CI run (`.ci/run` on a clean clone) of 2026-12-24. The two sizing rows run on the block schematics, since they sweep the widths. The model's rows come from the model bench of the same run, and the noise figure is an estimate from .noise.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Conversion gain, whole circuit at tt | 16 dB or more | 21.1 dB | tt | extracted core |
+| Conversion gain, whole circuit at tt | 16 dB or more | 21.2 dB | tt | extracted core |
 | Conversion gain, every corner | 16 dB or more | 17.4 dB | ss_cold | extracted core |
-| Gain spread over the corners | 6 dB or less | 4.9 dB | 17.4 to 22.4 dB | extracted core |
+| Gain spread over the corners | 6 dB or less | 5.0 dB | 17.4 to 22.4 dB | extracted core |
 | S11, 2.40 to 2.48 GHz | -7 dB or better | -12.3 dB | ss_cold | extracted core |
 | LNA stability, least mu, 0.1 to 10 GHz | 1 or more | 1.031 | ss_hot, at 10 GHz | extracted core |
-| SSB noise figure | 10 dB or less | not measured | | model, not built |
-| IIP3 | -18 dBm or more | not measured | | model, not built |
-| Model gain against transistors | 1 dB or less | not measured | | model, not built |
-| Loopback coupling at tt | -24 dB by design | -24.0 dB | tt | extracted core |
-| Loopback, rise and fall from tt | 2 dB or less | 1.46 dB, 1.48 dB | ss_hot, ss_cold | extracted core |
+| SSB noise figure (estimate) | 10 dB or less | 10.94 dB, not met | ss_hot (7.26 dB at tt) | model |
+| IIP3, IM3 at 1 MHz | -18 dBm or more | -15.1 dBm | ss_hot | model |
+| Model gain against transistors | 1 dB or less | 0.31 dB | tt | model |
+| Loopback coupling at tt | -24 dB by design | -24.1 dB | tt | extracted core |
+| Loopback, rise and fall from tt | 2 dB or less | 1.47 dB, 1.47 dB | ss_hot, ss_cold | extracted core |
 | Power at 1.8 V, 27 C, tt | 22 mW or less | 21.5 mW | tt | extracted core |
 | LNA width, noise figure over the sweep's least | 0.1 dB or less | 0.00 dB | tt | block schematics |
 | Transconductor width, gain below the sweep's most | 0.2 dB or less | 0.03 dB | tt | block schematics |
 | Injector's added noise figure (stretch) | 0.3 dB or less | 0.09 dB | ss_hot | block schematics |
-| LO feedthrough at the IF, 20 mismatch samples (reported) | none | -23.1 to -22.0 dBV | tt | extracted core |
+| LO feedthrough at the IF, 20 mismatch samples (reported) | none | -23.3 to -21.6 dBV | tt | extracted core |
 
-The highest gain, 22.36 dB at ff_cold, lies over the printed 22 dB of the gain_top row, which gates nothing. The project holds its own rows as well, taken from the budgets and the design review, from the same run.
+The noise figure misses the specification at ss_hot, where the switching pair's flicker noise during its transitions and the switch-gate returns lead, and it stays in signoff/pending with the attempts in the design note on the noise figure at ss_hot. The highest gain, 22.45 dB at ff_cold, lies over the printed 22 dB of the gain_top row, which gates nothing. The model agrees with the two-tone transistor run within 0.6 dB at tt and ss_hot (design note on the two-tone run). The project holds its own rows as well, taken from the budgets and the design review, from the same run.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Mirror error of M1 and M3, corner supply, 1.62 V and 1.98 V | 10% or less | 7.0% | ff_cold | extracted core |
-| Mirror error over 20 mismatch samples, mean and three sigma (printed) | 10% | -0.4% to 17.1% | tt | extracted core |
-| LO at the switch gates, smaller differential peak | 0.8 V or more | 0.88 V | ss_cold | extracted core |
-| Least M3 drain-source voltage | 0.3 V or more | 0.42 V | ss_hot | extracted core |
+| Mirror error over 20 mismatch samples, mean and three sigma (printed) | 10% | -3.3% to 19.5% | tt | extracted core |
+| LO at the switch gates, smaller differential peak | 0.8 V or more | 0.90 V | ss_hot | extracted core |
+| Least M3 drain-source voltage | 0.3 V or more | 0.43 V | ss_hot | extracted core |
 | LNA current change in monitor mode | 1% or less | 0.84% | ss_cold | extracted core |
 | LNA gain to M3's gate (printed) | none | 14.9 to 17.2 dB | | extracted core |
 | Least mu from 1 to 5 GHz (printed) | none | 1.044 | | extracted core |
-| IF offset over 20 mismatch samples, mean and sigma (printed) | none | 9.70 mV, 1.95 mV | tt | extracted core |
-| IF shift from a 1 mV LO input step (printed) | none | -0.050 to 0.005 mV | | extracted core |
+| IF offset over 20 mismatch samples, mean and sigma (printed) | none | 1.12 mV, 1.61 mV | tt | extracted core |
+| IF shift from a 1 mV LO input step (printed) | none | 0.004 to 0.046 mV | | extracted core |
 
-A second configuration, signoff/crossings.toml, holds the conversion gain, M3's headroom, the LO swing and the loopback window at the worst corner of each row over a sweep of all 64 combinations of process (ss, ff, sf, fs), supply, temperature, res and cap, run on the extracted core by `make corners`. It also holds 20 mismatch samples of the gain at the corner of least gain, every one at 16 dB or more (16.34 to 16.75 dB). `signoff run signoff/crossings.toml` on 2026-12-24 passed with the following figures.
+A second configuration, signoff/crossings.toml, holds the conversion gain, M3's headroom, the LO swing and the loopback window at the worst corner of each row over a sweep of all 64 combinations of process (ss, ff, sf, fs), supply, temperature, res and cap, run on the extracted core by `make corners` with the first LO buffer, and the worst corners of conv_gain run again at every sweep corner with the revised buffer (meas/corners.py on 2026-12-24). It also holds 20 mismatch samples of the gain at the corner of least gain, every one at 16 dB or more (16.36 to 16.65 dB). `signoff run signoff/crossings.toml` in the same CI run passed with the following figures.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Conversion gain, sweep's worst corners | 16 dB or more | 16.61 dB | ff_v162_t105_rlow_chigh | extracted core |
-| Conversion gain, 20 mismatch samples there | 16 dB or more | 16.34 dB | sample 14 | extracted core |
-| Gain spread | 6 dB or less | 5.75 dB | 16.61 to 22.36 dB | extracted core |
-| Loopback, rise and fall from tt | 2 dB or less | 1.54 dB, 1.97 dB | ss_v198_t105_rhigh_chigh, ff_v162_t105_rlow_clow | extracted core |
-| Least M3 drain-source voltage | 0.3 V or more | 0.410 V | fs_v162_t105_rhigh_clow | extracted core |
-| LO swing | 0.8 V or more | 0.871 V | sf_v162_tm40_rlow_clow | extracted core |
+| Conversion gain, sweep's worst corners | 16 dB or more | 16.55 dB | ff_v162_t105_rlow_chigh | extracted core |
+| Conversion gain, 20 mismatch samples there | 16 dB or more | 16.36 dB | sample 5 | extracted core |
+| Gain spread | 6 dB or less | 5.90 dB | 16.55 to 22.45 dB | extracted core |
+| Loopback, rise and fall from tt | 2 dB or less | 1.55 dB, 1.96 dB | ss_v198_t105_rhigh_chigh, ff_v162_t105_rlow_clow | extracted core |
+| Least M3 drain-source voltage | 0.3 V or more | 0.418 V | fs_v162_t105_rhigh_clow | extracted core |
+| LO swing | 0.8 V or more | 0.898 V | ss_v162_t105_rhigh_clow | extracted core |
 
-Over the whole sweep (`make corners` on 2026-12-24, extracted core) the gain, headroom, LO swing and loopback are worst at the corners above, and the blocks' short benches are worst as the following table gives. These are the worst figures of the design.
+Over the whole sweep (`make corners` on 2026-12-24, extracted core, first LO buffer) the blocks' short benches are worst as the following table gives. The LO buffer does not enter these benches, apart from the mirror row's bias network.
 
 | Row | Limit | Worst over the sweep | Where | Source |
 |---|---|---|---|---|
@@ -92,7 +92,11 @@ Over the whole sweep (`make corners` on 2026-12-24, extracted core) the gain, he
 | LNA current change in monitor mode | 1% or less | 0.91% | ss_v162_tm40_rhigh_clow | extracted core |
 | Injector's added noise figure (stretch) | 0.3 dB or less | 0.11 dB | ff_v162_t105_rlow_chigh | block schematics |
 
-The drawn core was to keep 0.5 dB over 16 dB at every sweep corner, a spread of about 5.5 dB, the highest gain under 22 dB and the loopback within 1.8 dB of tt. The gain keeps its 0.5 dB at every corner (16.61 dB at the least). The spread, the highest gain and the loopback's margin are not met, and signoff/pending lists them with their best figures. doc/crossings.rst holds the sweep's table, each row's worst corner and each block's short bench at every sweep corner, and the design notes record the attempts. A third configuration, signoff/rx_core.toml (kind analog), holds the drawn core's DRC and LVS and its S11 at tt, ss_hot and ff_cold, and passed on 2026-12-24.
+The model bench at the 16 sweep corners at 1.62 V and 105 C gives noise figures from 9.51 dB to 12.79 dB (ff_v162_t105_rhigh_clow), so the noise figure misses the specification at most hot corners at low supply, and its least IIP3 is -15.10 dBm (fs_v162_t105_rhigh_chigh, with ss_hot within 0.01 dB).
+
+The drawn core was to keep 0.5 dB over 16 dB at every sweep corner, a spread of about 5.5 dB, the highest gain under 22 dB and the loopback within 1.8 dB of tt. The gain keeps its 0.5 dB at every crossing (16.55 dB at the least). The spread, the highest gain and the loopback's margin are not met, and signoff/pending lists them with their best figures. doc/crossings.rst holds the sweep's table, each row's worst corner and each block's short bench at every sweep corner, and the design notes record the attempts. A third configuration, signoff/rx_core.toml (kind analog), holds the drawn core's DRC and LVS and its S11 at tt, ss_hot and ff_cold, and passed in the same CI run. The datasheet, doc/datasheet.rst, gives every figure with its source and run.
+
+The CI run took 11 minutes on 8 cores (57 CPU minutes), and its three planted faults (two in circuits, one of which moves the model's IIP3, and one in the layout) were caught. The design has no logic, so there is no logic flow and no logic fault.
 
 Rows and parts that are not met or not built yet are listed in signoff/pending, which CI prints.
 
@@ -115,9 +119,16 @@ Two commands cover normal work, from the project's root. The first runs the whol
     make gain
     make test
 
-`make layout` alone rebuilds the GDS and the merged extraction, and `make corners` runs the 64-corner sweep and the blocks' short benches at every sweep corner (about half an hour with its four parallel runs, outside CI).
+`make layout` alone rebuilds the GDS and the merged extraction, and `make corners` runs the 64-corner sweep and the blocks' short benches at every sweep corner (about half an hour with its four parallel runs, outside CI). The following targets make the records that are too long for CI, and their results are in the datasheet (doc/datasheet.rst) and the design notes.
 
-The project needs `signoff`, the sign-off command installed on this machine, along with ngspice, Magic and the SKY130 kit under $PDK_ROOT. signoff builds nothing and judges the benches, rows, DRC and LVS. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+| Target | Runs | CPU |
+|---|---|---|
+| `make two_tone` | two tones at -30 and -40 dBm and one tone, at tt and TWO_TONE_CORNER (ss_hot) | about 9 min |
+| `make mode_change` | test_mon, then test_loop, rising partway through a run, at tt and ff_cold | about 5 min |
+| `make constant_current` | conv_gain at the four corners and power at tt, with a constant and a PTAT reference | about 8 min |
+| `make datasheet_plots` | S11 and gain over the band, and the noise shares of the last `signoff run` | about 12 min |
+
+The project needs `signoff`, the sign-off command installed on this machine, along with ngspice, Magic and the SKY130 kit under $PDK_ROOT. signoff builds nothing and judges the benches, rows, DRC and LVS. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The plot scripts need matplotlib, which CI does not use.
 
 ## 6. Repository
 

@@ -23,4 +23,4 @@ The settled amplitude in monitor mode lies 0.03 dB (tt, ss_hot, ff_cold) to 0.06
 
 ## 3. Runs
 
-`make mode_change` on 2026-12-24 ran tt and ff_cold, and `signoff sim signoff/dolmen_rx.toml mode_change --corner C -j 1` gave ss_cold and ss_hot and the same figures at tt and ff_cold. These runs used the LO buffer with its second stage connected directly to the first, before the MIM coupling between the stages. The CPU times in the table are user time for the two transients of each corner, one thread each (the survey run at ff_cold took 163 s).
+The table of section 2 comes from `signoff sim signoff/dolmen_rx.toml mode_change --corner C -j 1` at each corner and `make mode_change` on 2026-12-24, with the LO buffer's second stage connected directly to the first. The CPU times are user time for the two transients of each corner, one thread each. After the LO buffer's stages were coupled through MIMs, `make mode_change` on the same date gave 676 ns (excursion -1.61 dB) after test_mon and 250 ns after test_loop at tt, and 768 ns (-1.73 dB) and 251 ns (-0.10 dB) at ff_cold, which stays the slowest corner.

@@ -8,19 +8,21 @@ The first run of the model (`signoff sim signoff/dolmen_rx.toml model` at each c
 
 At ss_hot 65% of the noise factor came from the LO buffer's first stage, above all the thermal noise of the 10 kohm gate bias resistors XRg6 and XRg7 (about 5 each, in units of the antenna's own share) and the flicker noise of XM6 and XM7 (3.4 to 3.7 each). Their noise at the 2 MHz IF passed the 29 MHz high-pass of the switch-gate coupling about 23 dB down, met the buffer's gain on the way, and converted straight to the IF at each LO transition through the mean slope of the switching function. The same path carried the first stage's 40 mV DC difference, which skewed the LO's duty cycle (the design note on the symmetric LO drive).
 
-After the buffer was revised (its first stage quieter and AC-coupled to the second), the largest shares at ss_hot are the switching pair's own flicker noise during its transitions (about 2.2 each for the two switches) and the switch-gate returns (about 1.1 each). Both reach the IF through the mean slope of the switching function, so they grow with the tail current and fall with the LO's slope at the crossings. At ss_hot the LO is slowest (switching efficiency 0.80, against 0.96 at tt), and hot resistors and slow devices sit at the same corner.
+After the buffer was revised (its first stage quieter and AC-coupled to the second, design notes on the LO path's noise and on the symmetric LO drive), the largest shares at ss_hot are the switching pair's own flicker noise during its transitions (about 2.0 each for the two switches) and the switch-gate returns (about 1.0 each). Both reach the IF through the mean slope of the switching function, so they grow with the tail current and fall with the LO's slope at the crossings. At ss_hot the LO is slowest (switching efficiency 0.80, against 0.96 at tt), and hot resistors and slow devices sit at the same corner.
 
 ## 3. Attempts
 
-Each attempt below was run with the model bench at ss_hot, and at tt where shown.
+Each attempt below was run with the model bench at ss_hot, and at tt where shown. The second to fourth rows ran on intermediate versions of the revised buffer.
 
 | Attempt | NF at ss_hot (dB) | Other figures | Why it missed |
 |---|---|---|---|
-| LO buffer revised: XRg6 and XRg7 2 kohm, XM6 and XM7 smaller, MIM coupling between the stages (kept) | 10.85 | 7.46 dB at tt, IIP3 -15.0 dBm at ss_hot | switching pair flicker and gate returns now lead |
-| kept buffer's predecessor with gate returns of 1.5 kohm in place of 3 kohm | 11.41 against 11.46 | switching efficiency 0.72 against 0.77 | the returns load the buffer, and the smaller LO slope gives back what the returns saved |
-| M3's current about halved (its replica drawn 19.44 um in 4 fingers) | 9.28 | gain 1.3 dB lower at tt (19.67 dB on transistors) | the least-gain corner of the sweep (16.61 dB, 16.34 dB over mismatch) has no 1.3 dB to give |
+| LO buffer revised: XRg6 and XRg7 2 kohm, XM6 and XM7 18 um, MIM coupling between the stages (kept) | 10.94 | 7.26 dB at tt, IIP3 -15.10 dBm at ss_hot | switching pair flicker and gate returns now lead |
+| gate returns of 1.5 kohm in place of 3 kohm | 11.41 against 11.46 | switching efficiency 0.72 against 0.77 | the returns load the buffer, and the smaller LO slope gives back what the returns saved |
+| M3's current about halved (its replica drawn 19.44 um in 4 fingers) | 9.28 | gain 1.3 dB lower at tt (19.67 dB on transistors) | the least-gain corner of the sweep (16.55 dB, 16.36 dB over mismatch) has no 1.3 dB to give |
 | Lsm 0.15 nH in place of 1.5 nH | 9.99 | IIP3 -19.1 dBm at ss_hot | IIP3 under the specification's -18 dBm |
 
 ## 4. Status
 
-The noise figure is met at tt, ss_cold and ff_cold and missed at ss_hot, where it stays in signoff/pending with its best figure. Outside the drawn core nothing more was found: more LO slope needs more buffer current, and the buffer has about 0.7 mW of the 22 mW budget left at tt. The open route is inside the core, a switching pair with more gate area for its flicker noise, retuned with the LO buffer so that the LO swing keeps its 0.8 V.
+With the kept buffer the model bench (meas/corners.py with the model bench on 2026-12-24) gives 7.26 dB at tt, 7.34 dB at ss_cold and 10.94 dB at ss_hot. Of the sweep's corners at 1.62 V and 105 C, all but the two sf corners with res low miss 10 dB, and the worst is 12.79 dB at ff_v162_t105_rhigh_clow, where fast devices draw the most current through the switching pair. The cold corners and those at 1.98 V that were run hold the limit. The row stays in signoff/pending with these figures.
+
+Outside the drawn core nothing more was found: more LO slope needs more buffer current, and the buffer has about 0.5 mW of the 22 mW budget left at tt. The open route is inside the core, a switching pair with more gate area for its flicker noise, retuned with the LO buffer so that the LO swing keeps its 0.8 V.
