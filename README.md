@@ -79,8 +79,8 @@ A second configuration, signoff/crossings.toml, holds the conversion gain, M3's 
 | Conversion gain, 20 mismatch samples there | 16 dB or more | 16.36 dB | sample 5 | extracted core |
 | Gain spread | 6 dB or less | 5.90 dB | 16.55 to 22.45 dB | extracted core |
 | Loopback, rise and fall from tt | 2 dB or less | 1.55 dB, 1.96 dB | ss_v198_t105_rhigh_chigh, ff_v162_t105_rlow_clow | extracted core |
-| Least M3 drain-source voltage | 0.3 V or more | 0.418 V | fs_v162_t105_rhigh_clow | extracted core |
-| LO swing | 0.8 V or more | 0.898 V | ss_v162_t105_rhigh_clow | extracted core |
+| Least M3 drain-source voltage | 0.3 V or more | 0.413 V | fs_v162_t105_rlow_chigh | extracted core |
+| LO swing | 0.8 V or more | 0.897 V | ss_v162_t105_rhigh_clow | extracted core |
 
 Over the whole sweep (`make corners` on 2026-12-24, extracted core, first LO buffer) the blocks' short benches are worst as the following table gives. The LO buffer does not enter these benches, apart from the mirror row's bias network.
 
