@@ -6,7 +6,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: gain test pytest gds layout signoff plots crossings corners clean
+.PHONY: gain test pytest gds layout signoff plots crossings corners model_corners clean
 .PHONY: two_tone mode_change constant_current datasheet_plots
 
 # whole receiver at the typical corner
@@ -75,6 +75,11 @@ crossings:
 corners: layout
 	$(PYTHON) meas/corners.py --jobs 4
 	$(PYTHON) meas/corners.py --jobs 4 --benches s11,stability,bias,injector_nf --table blocks.csv
+
+# the model's noise figure, IIP3 and gain error at all 64 sweep corners and tt,
+# outside CI
+model_corners: layout
+	$(PYTHON) meas/corners.py --source signoff/dolmen_rx.toml --benches model --out build/corners_model --table model.csv --jobs 4
 
 # two equal tones at -30 and -40 dBm each, and one tone at -30 dBm for the
 # floor at the product lines, at tt and a second corner, outside CI

@@ -395,77 +395,77 @@ Once the core was drawn, the sweep was run on its extraction (Magic's netlist wi
      - 27 fingers
      - mirror error centred over the corners
 
-``make corners`` on 2026-12-24, on the extracted core, gave the table below. All 130 runs completed. doc/corners_table.py typed the table out from build/corners/corners.csv.
+A first ``make corners`` on 2026-12-24 ran the extracted core with the first LO buffer. Once the buffer was revised (design notes on the symmetric LO drive and on the LO path's noise), ``make corners`` was run again on the same day, and the tables below are from that run, with the first buffer's figures beside them where the two differ. All 130 runs of conversion gain and loopback completed. doc/corners_table.py typed the table out from build/corners/corners.csv.
 
 .. csv-table::
    :header: "Corner", "Gain (dB)", "M3 Vds (V)", "LO swing (V)", "Loopback (dB)", "From tt (dB)"
    :widths: 34, 12, 12, 12, 14, 12
 
-   tt, 21.11, 0.606, 1.055, -24.05, 0.00
-   ss_v162_tm40_rlow_clow, 17.42, 0.523, 0.885, -25.54, -1.48
-   ss_v162_tm40_rlow_chigh, 17.79, 0.525, 0.893, -22.65, 1.41
-   ss_v162_tm40_rhigh_clow, 19.93, 0.509, 0.944, -25.57, -1.51
-   ss_v162_tm40_rhigh_chigh, 20.29, 0.510, 0.952, -22.62, 1.44
-   ss_v162_t105_rlow_clow, 16.95, 0.439, 0.912, -25.38, -1.32
-   ss_v162_t105_rlow_chigh, 17.43, 0.439, 0.921, -22.61, 1.45
-   ss_v162_t105_rhigh_clow, 19.21, 0.422, 0.917, -25.36, -1.31
-   ss_v162_t105_rhigh_chigh, 19.68, 0.423, 0.925, -22.60, 1.46
-   ss_v198_tm40_rlow_clow, 17.94, 0.818, 0.978, -25.46, -1.41
-   ss_v198_tm40_rlow_chigh, 18.40, 0.820, 0.986, -22.59, 1.47
-   ss_v198_tm40_rhigh_clow, 20.39, 0.786, 1.007, -25.46, -1.41
-   ss_v198_tm40_rhigh_chigh, 20.82, 0.788, 1.015, -22.55, 1.51
-   ss_v198_t105_rlow_clow, 17.92, 0.683, 1.127, -25.30, -1.24
-   ss_v198_t105_rlow_chigh, 18.47, 0.683, 1.139, -22.54, 1.51
-   ss_v198_t105_rhigh_clow, 20.39, 0.679, 1.197, -25.28, -1.22
-   ss_v198_t105_rhigh_chigh, 20.93, 0.679, 1.209, -22.52, 1.54
-   ff_v162_tm40_rlow_clow, 18.53, 0.541, 0.880, -25.84, -1.78
-   ff_v162_tm40_rlow_chigh, 18.79, 0.541, 0.889, -22.85, 1.20
-   ff_v162_tm40_rhigh_clow, 20.98, 0.521, 0.928, -25.86, -1.80
-   ff_v162_tm40_rhigh_chigh, 21.23, 0.520, 0.936, -22.83, 1.22
-   ff_v162_t105_rlow_clow, 16.64, 0.441, 0.971, -26.02, -1.97
-   ff_v162_t105_rlow_chigh, 16.61, 0.440, 0.982, -22.98, 1.07
-   ff_v162_t105_rhigh_clow, 18.80, 0.430, 0.982, -26.01, -1.95
-   ff_v162_t105_rhigh_chigh, 18.75, 0.431, 0.992, -22.99, 1.07
-   ff_v198_tm40_rlow_clow, 19.53, 0.835, 0.944, -25.73, -1.67
-   ff_v198_tm40_rlow_chigh, 20.02, 0.835, 0.952, -22.82, 1.23
-   ff_v198_tm40_rhigh_clow, 21.90, 0.808, 0.944, -25.74, -1.68
-   ff_v198_tm40_rhigh_chigh, 22.36, 0.809, 0.952, -22.81, 1.24
-   ff_v198_t105_rlow_clow, 17.76, 0.693, 1.111, -25.93, -1.88
-   ff_v198_t105_rlow_chigh, 17.97, 0.692, 1.124, -22.99, 1.06
-   ff_v198_t105_rhigh_clow, 20.21, 0.674, 1.204, -25.92, -1.86
-   ff_v198_t105_rhigh_chigh, 20.39, 0.674, 1.217, -22.99, 1.07
-   sf_v162_tm40_rlow_clow, 17.76, 0.561, 0.871, -25.72, -1.67
-   sf_v162_tm40_rlow_chigh, 18.06, 0.562, 0.879, -22.75, 1.31
-   sf_v162_tm40_rhigh_clow, 20.24, 0.540, 0.923, -25.74, -1.69
-   sf_v162_tm40_rhigh_chigh, 20.52, 0.540, 0.932, -22.73, 1.32
-   sf_v162_t105_rlow_clow, 17.56, 0.462, 0.963, -25.57, -1.51
-   sf_v162_t105_rlow_chigh, 17.85, 0.462, 0.974, -22.67, 1.38
-   sf_v162_t105_rhigh_clow, 19.85, 0.448, 0.981, -25.55, -1.50
-   sf_v162_t105_rhigh_chigh, 20.12, 0.449, 0.991, -22.67, 1.39
-   sf_v198_tm40_rlow_clow, 18.51, 0.855, 0.941, -25.64, -1.58
-   sf_v198_tm40_rlow_chigh, 18.95, 0.856, 0.950, -22.72, 1.33
-   sf_v198_tm40_rhigh_clow, 20.92, 0.827, 0.953, -25.65, -1.59
-   sf_v198_tm40_rhigh_chigh, 21.33, 0.828, 0.962, -22.70, 1.35
-   sf_v198_t105_rlow_clow, 18.11, 0.714, 1.104, -25.49, -1.44
-   sf_v198_t105_rlow_chigh, 18.50, 0.714, 1.116, -22.64, 1.42
-   sf_v198_t105_rhigh_clow, 20.60, 0.691, 1.201, -25.48, -1.42
-   sf_v198_t105_rhigh_chigh, 20.98, 0.691, 1.214, -22.63, 1.43
-   fs_v162_tm40_rlow_clow, 17.79, 0.505, 0.898, -25.61, -1.55
-   fs_v162_tm40_rlow_chigh, 17.96, 0.507, 0.906, -22.64, 1.42
-   fs_v162_tm40_rhigh_clow, 20.29, 0.492, 0.951, -25.64, -1.58
-   fs_v162_tm40_rhigh_chigh, 20.44, 0.493, 0.959, -22.62, 1.44
-   fs_v162_t105_rlow_clow, 16.91, 0.425, 0.922, -25.50, -1.45
-   fs_v162_t105_rlow_chigh, 17.11, 0.424, 0.932, -22.62, 1.43
-   fs_v162_t105_rhigh_clow, 19.12, 0.410, 0.920, -25.49, -1.44
-   fs_v162_t105_rhigh_chigh, 19.30, 0.411, 0.928, -22.62, 1.43
-   fs_v198_tm40_rlow_clow, 18.48, 0.800, 0.987, -25.53, -1.47
-   fs_v198_tm40_rlow_chigh, 18.79, 0.802, 0.995, -22.61, 1.45
-   fs_v198_tm40_rhigh_clow, 20.90, 0.768, 1.006, -25.55, -1.49
-   fs_v198_tm40_rhigh_chigh, 21.19, 0.770, 1.014, -22.57, 1.48
-   fs_v198_t105_rlow_clow, 17.92, 0.667, 1.141, -25.43, -1.37
-   fs_v198_t105_rlow_chigh, 18.22, 0.667, 1.153, -22.58, 1.48
-   fs_v198_t105_rhigh_clow, 20.36, 0.666, 1.204, -25.41, -1.36
-   fs_v198_t105_rhigh_chigh, 20.65, 0.666, 1.216, -22.55, 1.50
+   tt, 21.20, 0.617, 1.145, -24.06, 0.00
+   ss_v162_tm40_rlow_clow, 17.44, 0.526, 0.934, -25.53, -1.47
+   ss_v162_tm40_rlow_chigh, 17.82, 0.527, 0.941, -22.69, 1.37
+   ss_v162_tm40_rhigh_clow, 19.94, 0.514, 1.030, -25.52, -1.45
+   ss_v162_tm40_rhigh_chigh, 20.33, 0.515, 1.036, -22.68, 1.39
+   ss_v162_t105_rlow_clow, 16.80, 0.426, 0.922, -25.37, -1.31
+   ss_v162_t105_rlow_chigh, 17.28, 0.425, 0.933, -22.62, 1.44
+   ss_v162_t105_rhigh_clow, 18.89, 0.429, 0.897, -25.35, -1.29
+   ss_v162_t105_rhigh_chigh, 19.33, 0.427, 0.904, -22.60, 1.47
+   ss_v198_tm40_rlow_clow, 17.97, 0.825, 1.039, -25.44, -1.38
+   ss_v198_tm40_rlow_chigh, 18.44, 0.826, 1.048, -22.61, 1.45
+   ss_v198_tm40_rhigh_clow, 20.43, 0.801, 1.155, -25.44, -1.38
+   ss_v198_tm40_rhigh_chigh, 20.89, 0.803, 1.162, -22.59, 1.47
+   ss_v198_t105_rlow_clow, 18.04, 0.695, 1.178, -25.29, -1.22
+   ss_v198_t105_rlow_chigh, 18.58, 0.695, 1.190, -22.54, 1.52
+   ss_v198_t105_rhigh_clow, 20.46, 0.692, 1.187, -25.27, -1.20
+   ss_v198_t105_rhigh_chigh, 20.98, 0.693, 1.199, -22.52, 1.55
+   ff_v162_tm40_rlow_clow, 18.54, 0.543, 0.937, -25.83, -1.76
+   ff_v162_tm40_rlow_chigh, 18.81, 0.543, 0.945, -22.88, 1.19
+   ff_v162_tm40_rhigh_clow, 21.01, 0.526, 1.030, -25.82, -1.76
+   ff_v162_tm40_rhigh_chigh, 21.28, 0.526, 1.038, -22.86, 1.20
+   ff_v162_t105_rlow_clow, 16.59, 0.451, 0.989, -26.02, -1.96
+   ff_v162_t105_rlow_chigh, 16.55, 0.450, 1.000, -22.99, 1.07
+   ff_v162_t105_rhigh_clow, 18.60, 0.443, 0.936, -26.02, -1.96
+   ff_v162_t105_rhigh_chigh, 18.50, 0.444, 0.946, -22.98, 1.08
+   ff_v198_tm40_rlow_clow, 19.54, 0.838, 1.021, -25.71, -1.65
+   ff_v198_tm40_rlow_chigh, 20.04, 0.838, 1.031, -22.84, 1.22
+   ff_v198_tm40_rhigh_clow, 21.95, 0.815, 1.123, -25.72, -1.65
+   ff_v198_tm40_rhigh_chigh, 22.45, 0.816, 1.130, -22.83, 1.23
+   ff_v198_t105_rlow_clow, 18.04, 0.706, 1.182, -25.93, -1.87
+   ff_v198_t105_rlow_chigh, 18.23, 0.705, 1.196, -23.00, 1.07
+   ff_v198_t105_rhigh_clow, 20.39, 0.694, 1.190, -25.92, -1.86
+   ff_v198_t105_rhigh_chigh, 20.54, 0.694, 1.204, -22.98, 1.09
+   sf_v162_tm40_rlow_clow, 17.77, 0.564, 0.921, -25.71, -1.65
+   sf_v162_tm40_rlow_chigh, 18.07, 0.564, 0.929, -22.78, 1.28
+   sf_v162_tm40_rhigh_clow, 20.27, 0.546, 1.020, -25.70, -1.64
+   sf_v162_tm40_rhigh_chigh, 20.57, 0.546, 1.028, -22.76, 1.30
+   sf_v162_t105_rlow_clow, 17.52, 0.472, 0.978, -25.57, -1.51
+   sf_v162_t105_rlow_chigh, 17.80, 0.471, 0.988, -22.68, 1.38
+   sf_v162_t105_rhigh_clow, 19.69, 0.462, 0.939, -25.56, -1.50
+   sf_v162_t105_rhigh_chigh, 19.93, 0.464, 0.948, -22.67, 1.40
+   sf_v198_tm40_rlow_clow, 18.52, 0.859, 1.008, -25.63, -1.57
+   sf_v198_tm40_rlow_chigh, 18.97, 0.859, 1.017, -22.74, 1.33
+   sf_v198_tm40_rhigh_clow, 20.96, 0.836, 1.117, -25.63, -1.56
+   sf_v198_tm40_rhigh_chigh, 21.39, 0.836, 1.124, -22.72, 1.34
+   sf_v198_t105_rlow_clow, 18.36, 0.729, 1.168, -25.50, -1.43
+   sf_v198_t105_rlow_chigh, 18.73, 0.727, 1.182, -22.64, 1.42
+   sf_v198_t105_rhigh_clow, 20.79, 0.713, 1.185, -25.48, -1.42
+   sf_v198_t105_rhigh_chigh, 21.14, 0.714, 1.198, -22.61, 1.45
+   fs_v162_tm40_rlow_clow, 17.81, 0.509, 0.953, -25.60, -1.54
+   fs_v162_tm40_rlow_chigh, 18.00, 0.509, 0.960, -22.68, 1.38
+   fs_v162_tm40_rhigh_clow, 20.30, 0.497, 1.040, -25.59, -1.53
+   fs_v162_tm40_rhigh_chigh, 20.48, 0.498, 1.047, -22.68, 1.39
+   fs_v162_t105_rlow_clow, 16.79, 0.413, 0.939, -25.50, -1.43
+   fs_v162_t105_rlow_chigh, 16.98, 0.413, 0.950, -22.64, 1.43
+   fs_v162_t105_rhigh_clow, 18.80, 0.418, 0.899, -25.48, -1.42
+   fs_v162_t105_rhigh_chigh, 18.95, 0.416, 0.906, -22.62, 1.45
+   fs_v198_tm40_rlow_clow, 18.51, 0.808, 1.056, -25.52, -1.46
+   fs_v198_tm40_rlow_chigh, 18.84, 0.808, 1.065, -22.64, 1.43
+   fs_v198_tm40_rhigh_clow, 20.95, 0.783, 1.166, -25.52, -1.46
+   fs_v198_tm40_rhigh_chigh, 21.27, 0.784, 1.173, -22.62, 1.45
+   fs_v198_t105_rlow_clow, 18.05, 0.680, 1.198, -25.42, -1.35
+   fs_v198_t105_rlow_chigh, 18.34, 0.680, 1.211, -22.58, 1.48
+   fs_v198_t105_rhigh_clow, 20.42, 0.678, 1.196, -25.40, -1.33
+   fs_v198_t105_rhigh_chigh, 20.70, 0.679, 1.208, -22.55, 1.51
 
 The worst corner of each row over the sweep is as follows.
 
@@ -476,38 +476,46 @@ The worst corner of each row over the sweep is as follows.
      - Worst
      - Corner
      - Limit
+     - First LO buffer
    * - Least gain
-     - 16.61 dB
+     - 16.55 dB
      - ff_v162_t105_rlow_chigh
      - 16 dB
+     - 16.61 dB, same corner
    * - Greatest gain
-     - 22.36 dB
+     - 22.45 dB
      - ff_v198_tm40_rhigh_chigh (ff_cold)
      - 22 dB, printed
+     - 22.36 dB, same corner
    * - Gain spread
-     - 5.75 dB
+     - 5.90 dB
      -
      - 6 dB
+     - 5.75 dB
    * - Loopback fall from tt (-24.06 dB)
-     - 1.97 dB
+     - 1.96 dB
      - ff_v162_t105_rlow_clow
      - 2 dB
+     - 1.97 dB, same corner
    * - Loopback rise from tt
-     - 1.54 dB
-     - ss_v198_t105_rhigh_chigh (ss_v198_tm40_rhigh_chigh 0.03 dB less)
+     - 1.55 dB
+     - ss_v198_t105_rhigh_chigh
      - 2 dB
+     - 1.54 dB, same corner
    * - Least M3 drain-source voltage
-     - 0.410 V
-     - fs_v162_t105_rhigh_clow
+     - 0.413 V
+     - fs_v162_t105_rlow_chigh
      - 0.3 V
+     - 0.410 V at fs_v162_t105_rhigh_clow
    * - Least LO swing
-     - 0.871 V
-     - sf_v162_tm40_rlow_clow
+     - 0.897 V
+     - ss_v162_t105_rhigh_clow
      - 0.8 V
+     - 0.871 V at sf_v162_tm40_rlow_clow
 
-Every corner meets the specification's 16 dB with 0.5 dB to spare, its 6 dB spread and its 2 dB loopback window. Two of the margins that the drawn core was to keep are not met. The spread is 5.75 dB where 5.5 dB was the aim, with the highest gain 0.36 dB over 22 dB, and five corners, all ff with cap low, lie between 1.8 dB and 1.97 dB below tt. The attempts are recorded in the design notes on the gain spread attempts and on the loopback window.
+Every corner meets the specification's 16 dB with 0.5 dB to spare, its 6 dB spread and its 2 dB loopback window. Two of the margins that the drawn core was to keep are not met. The spread is 5.90 dB where 5.5 dB was the aim, with the highest gain 0.45 dB over 22 dB, and four corners, all ff at 105 C with cap low, lie between 1.8 dB and 1.96 dB below tt (five with the first buffer, up to 1.97 dB). The attempts are recorded in the design notes on the gain spread attempts and on the loopback window.
 
-The blocks' short benches were run at every sweep corner on the extracted core by ``make corners`` on 2026-12-24 (build/corners/blocks.csv, all 260 runs completed). The table gives the worst of each.
+The blocks' short benches were run at every sweep corner on the extracted core by the same ``make corners`` with the revised buffer (build/corners/blocks.csv, all 260 runs completed). The LO buffer enters none of them, the bias network (whose copies for the buffer were revised with it) enters the mirror and monitor rows, and each worst figure and its corner are the same as with the first buffer. The table gives the worst of each.
 
 .. list-table::
    :header-rows: 1
@@ -534,7 +542,7 @@ The blocks' short benches were run at every sweep corner on the extracted core b
 8. Corners in CI
 ----------------
 
-signoff/crossings.toml holds tt and the worst corner of each row of section 7, on the extracted core, since each of these is at least as bad as every earlier crossing in every row that it held. ff_cold of the specification is the sweep's highest gain and keeps its name. The second least gain is kept beside the least, because the two lie 0.03 dB apart and mismatch can swap them, and both ss corners at 1.98 V with res and cap high are held for the loopback rise, which the last two sweeps placed at either temperature.
+signoff/crossings.toml holds tt and the worst corner of each row of section 7, on the extracted core, since each of these is at least as bad as every earlier crossing in every row that it held. ff_cold of the specification is the sweep's highest gain and keeps its name. The second least gain is kept beside the least, because the two lie 0.05 dB apart (0.03 dB with the first buffer) and mismatch can swap them, and both ss corners at 1.98 V with res and cap high are held for the loopback rise, which two earlier sweeps placed at either temperature. The first buffer's worst corners of M3's headroom and of the LO swing stay, and the revised buffer's were added beside them.
 
 .. list-table::
    :header-rows: 1
@@ -556,11 +564,15 @@ signoff/crossings.toml holds tt and the worst corner of each row of section 7, o
    * - fs_v162_t105_rhigh_clow
      - least M3 drain-source voltage
    * - sf_v162_tm40_rlow_clow
-     - least LO swing
+     - least LO swing of the first buffer
+   * - fs_v162_t105_rlow_chigh
+     - least M3 drain-source voltage of the revised buffer
+   * - ss_v162_t105_rhigh_clow
+     - least LO swing of the revised buffer
 
-``signoff run signoff/crossings.toml`` on 2026-12-24 passed with this set. It gave the same figures as section 7 at these corners (spread 5.75 dB, loopback fall 1.97 dB and rise 1.54 dB), and the 20 mismatch samples at ff_v162_t105_rlow_chigh ranged from 16.34 to 16.75 dB. The schematic's set of section 6 failed on the loopback fall (2.16 dB). The corners of sections 1 to 3 are no longer in that configuration.
+``signoff run signoff/crossings.toml`` on 2026-12-24 passed with the first eight corners and the first buffer (spread 5.75 dB, loopback fall 1.97 dB and rise 1.54 dB, the 20 mismatch samples at ff_v162_t105_rlow_chigh from 16.34 to 16.75 dB). The last clean-clone CI run on 2026-12-24, with all ten corners and the revised buffer, passed and gave the same figures as section 7 at these corners (spread 5.90 dB, loopback fall 1.96 dB and rise 1.55 dB, M3's least headroom 0.413 V, least LO swing 0.897 V), with the 20 mismatch samples from 16.36 to 16.65 dB. The schematic's set of section 6 failed on the loopback fall (2.16 dB). The corners of sections 1 to 3 are no longer in that configuration.
 
 9. Not run yet
 --------------
 
-The runs with a temperature-independent reference current, kept as an application note, have not been made.
+The runs at every sweep corner that the project needs have been made: the model bench ran at all 64 (datasheet, section on the noise figure), and the runs with a temperature-independent reference current were made at the specification's four corners and are in the datasheet's application note. The two-tone and mode-change runs were made at tt and at one further corner each (datasheet, sections on linearity and on the modes), and not over the sweep.

@@ -169,7 +169,7 @@ When test_mon rises, vb_lna shares its charge with the monitor load and falls to
 
 The SSB noise figure is an estimate by the model from ``.noise``, referred to a 290 K source at every corner. ngspice has no periodic noise analysis, so the switching pair, its gate returns, the loads and the LO buffer are read at 32 frozen LO phases, and the blocks ahead of the pair at the IF and at both sidebands of the LO's odd harmonics up to the seventh. The method is given in the README's model section.
 
-The figure at the specification's four corners and at the worst of the sweep corners that were run is given below, from the model bench (``signoff run signoff/dolmen_rx.toml`` in the CI run of 2026-12-24 for the four corners, and meas/corners.py with the model bench on the same date for 19 of the 64 sweep corners, every one at 1.62 V and 105 C among them). The specification's limit is 10 dB.
+The figure at the specification's four corners and at the worst of the sweep corners that were run is given below, from the model bench (``signoff run signoff/dolmen_rx.toml`` in the CI run of 2026-12-24 for the four corners, and meas/corners.py with the model bench on the same date at all 64 sweep corners, as ``make model_corners`` runs it, build/corners_model/model.csv). The specification's limit is 10 dB.
 
 .. list-table::
    :header-rows: 1
@@ -214,8 +214,16 @@ The figure at the specification's four corners and at the worst of the sweep cor
      - 9.51
      -
      -
+   * - ff_v198_t105_rhigh_clow
+     - 10.37
+     -
+     -
+   * - ff_v198_t105_rhigh_chigh
+     - 10.07
+     -
+     -
 
-Of the 16 sweep corners at 1.62 V and 105 C, all of which were run, only the two sf corners with res low hold 10 dB (9.997 and 9.51 dB), and the three corners at 1.62 V and -40 C that were run read 7.0 to 7.5 dB.
+Of the 64 sweep corners, 16 miss 10 dB. Of the 16 at 1.62 V and 105 C only the two sf corners with res low hold 10 dB (9.997 and 9.51 dB). At 1.98 V and 105 C the corners read 8.47 to 10.37 dB, and the two ff corners with res high miss. Every cold corner holds the limit, at 6.48 to 7.76 dB. Over the same sweep the model's least IIP3 is -15.10 dBm at fs_v162_t105_rhigh_chigh (-12.80 dBm or more away from 1.62 V and 105 C), and its gain agrees with the transistors within 0.54 dB at every corner (greatest at ss_v198_tm40_rlow_chigh).
 
 The noise factor's shares at the four corners are plotted below, drawn by doc/plot_noise_shares.py from the noise_sources.csv files of the same CI run. The antenna's own share in the signal band is the inverse of the noise factor. At tt the LNA's input device and the antenna's image band lead. At ss_hot the switching pair's flicker noise during its transitions and the switch-gate returns lead, both set by the LO's slope at the crossings. The noise figure misses the specification at ss_hot and at the hot, low-supply corners of the sweep, and the row stays in signoff/pending (design note on the noise figure at ss_hot).
 
@@ -274,7 +282,7 @@ The untrimmed LO at the IF and the IF offset are read by the feedthrough bench o
 8. Corners
 ----------
 
-The specification's four corners pair supply, temperature and the passive corners one way each (tt; ss_cold ss 1.62 V -40 C res and cap low; ss_hot ss 1.62 V 105 C res and cap high; ff_cold ff 1.98 V -40 C res and cap high). A sweep of all 64 combinations of process (ss, ff, sf, fs), supply, temperature, res and cap found each core row's worst corner on the drawn core with the first LO buffer (doc/crossings.rst), and conv_gain was run again at every sweep corner with the revised buffer (meas/corners.py on 2026-12-24). signoff/crossings.toml holds the worst corners of both, which CI runs, and its rows are the second table of section 4. With the revised buffer the gain's least figure over the sweep is 16.55 dB at ff_v162_t105_rlow_chigh and its greatest 22.45 dB at ff_cold, a spread of 5.90 dB against the specification's 6 dB, the least M3 drain-source voltage 0.413 V at fs_v162_t105_rlow_chigh and the least LO swing 0.897 V at ss_v162_t105_rhigh_clow.
+The specification's four corners pair supply, temperature and the passive corners one way each (tt; ss_cold ss 1.62 V -40 C res and cap low; ss_hot ss 1.62 V 105 C res and cap high; ff_cold ff 1.98 V -40 C res and cap high). A sweep of all 64 combinations of process (ss, ff, sf, fs), supply, temperature, res and cap found each core row's worst corner on the drawn core, first with the first LO buffer and again with the revised one (``make corners`` on 2026-12-24, doc/crossings.rst, section 7). signoff/crossings.toml holds the worst corners of both, which CI runs, and its rows are the second table of section 4. With the revised buffer the gain's least figure over the sweep is 16.55 dB at ff_v162_t105_rlow_chigh and its greatest 22.45 dB at ff_cold, a spread of 5.90 dB against the specification's 6 dB, the least M3 drain-source voltage 0.413 V at fs_v162_t105_rlow_chigh, the least LO swing 0.897 V at ss_v162_t105_rhigh_clow, and the loopback falls 1.96 dB below tt at ff_v162_t105_rlow_clow and rises 1.55 dB at ss_v198_t105_rhigh_chigh. The blocks' short benches are worst at the corners that the same section gives, the same with both buffers.
 
 9. Application note: constant reference current
 -----------------------------------------------

@@ -116,7 +116,7 @@ A reading of the first whole circuit found the cases below, which were run on th
    * - L2
      - Loopback fell 2.00 dB at ff, 1.62 V, -40 C, res high, cap low, and 2.13 dB at ff, 1.62 V, 105 C, res low, cap low in the sweep.
      - blocks the loopback goal
-     - C_inj is 53 fF on the drawn core, which returns tt to -24.0 dB and narrows the cap corners slightly. The fall is 1.97 dB at ff_v162_t105_rlow_clow and the rise 1.54 dB. Five corners lie past the 1.8 dB aim, and the attempts are recorded in the note on the loopback window.
+     - C_inj is 53 fF on the drawn core, which returns tt to -24.0 dB and narrows the cap corners slightly. With the revised LO buffer the fall is 1.96 dB at ff_v162_t105_rlow_clow and the rise 1.55 dB (1.97 and 1.54 dB with the first buffer). Four corners lie past the 1.8 dB aim (five with the first buffer), and the attempts are recorded in the note on the loopback window.
      - signoff/crossings.toml, goals crossing_loopback_fall_db and crossing_loopback_rise_db.
    * - L3
      - The 3 kohm returns of the switch gates add about 1.6 to the SSB noise factor at ss_hot.

@@ -110,6 +110,13 @@ def sweep_config(source_path, benches):
     """Text of a configuration with the source's header and benches, and every sweep corner."""
     source = tomllib.loads((ROOT / source_path).read_text())
 
+    # a configuration that includes the locked limits takes its header from them
+    if "include" in source:
+        included = tomllib.loads((ROOT / source["include"]).read_text())
+        for key in HEADER_KEYS + ["models"]:
+            if key in included and key not in source:
+                source[key] = included[key]
+
     for key in HEADER_KEYS + ["models", "library"]:
         if key not in source:
             raise SweepError(f"{source_path}: no {key} to copy")

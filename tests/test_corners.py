@@ -40,6 +40,16 @@ def test_generated_config_mirrors_source():
     assert 'extracted = "build/extracted/rx_core_merged.spice"' in text
 
 
+def test_generated_config_takes_header_from_included_limits():
+    text = corners.sweep_config(corners.ROOT / "signoff/dolmen_rx.toml", ["model"])
+
+    assert 'kind = "models"' in text
+    assert 'kit  = "sky130"' in text
+    assert "no_liberty" in text
+    assert text.count("[[bench]]") == 1
+    assert 'command = "python3 -m model"' in text
+
+
 # ------------------------------------------------------------------------------
 # Printed figures
 # ------------------------------------------------------------------------------

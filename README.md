@@ -71,7 +71,7 @@ The noise figure misses the specification at ss_hot, where the switching pair's 
 | IF offset over 20 mismatch samples, mean and sigma (printed) | none | 1.12 mV, 1.61 mV | tt | extracted core |
 | IF shift from a 1 mV LO input step (printed) | none | 0.004 to 0.046 mV | | extracted core |
 
-A second configuration, signoff/crossings.toml, holds the conversion gain, M3's headroom, the LO swing and the loopback window at the worst corner of each row over a sweep of all 64 combinations of process (ss, ff, sf, fs), supply, temperature, res and cap, run on the extracted core by `make corners` with the first LO buffer, and the worst corners of conv_gain run again at every sweep corner with the revised buffer (meas/corners.py on 2026-12-24). It also holds 20 mismatch samples of the gain at the corner of least gain, every one at 16 dB or more (16.36 to 16.65 dB). `signoff run signoff/crossings.toml` in the same CI run passed with the following figures.
+A second configuration, signoff/crossings.toml, holds the conversion gain, M3's headroom, the LO swing and the loopback window at the worst corner of each row over a sweep of all 64 combinations of process (ss, ff, sf, fs), supply, temperature, res and cap, run on the extracted core by `make corners` with the first LO buffer and again with the revised one (2026-12-24); it keeps the worst corners of both. It also holds 20 mismatch samples of the gain at the corner of least gain, every one at 16 dB or more (16.36 to 16.65 dB). `signoff run signoff/crossings.toml` in the same CI run passed with the following figures.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ A second configuration, signoff/crossings.toml, holds the conversion gain, M3's 
 | Least M3 drain-source voltage | 0.3 V or more | 0.413 V | fs_v162_t105_rlow_chigh | extracted core |
 | LO swing | 0.8 V or more | 0.897 V | ss_v162_t105_rhigh_clow | extracted core |
 
-Over the whole sweep (`make corners` on 2026-12-24, extracted core, first LO buffer) the blocks' short benches are worst as the following table gives. The LO buffer does not enter these benches, apart from the mirror row's bias network.
+Over the whole sweep (`make corners` on 2026-12-24, extracted core, revised LO buffer) the blocks' short benches are worst as the following table gives. The LO buffer enters none of these benches; the bias network, whose copies for the buffer were revised with it, enters the mirror and monitor rows. The sweep with the first buffer gave the same worst figures at the same corners.
 
 | Row | Limit | Worst over the sweep | Where | Source |
 |---|---|---|---|---|
@@ -92,7 +92,7 @@ Over the whole sweep (`make corners` on 2026-12-24, extracted core, first LO buf
 | LNA current change in monitor mode | 1% or less | 0.91% | ss_v162_tm40_rhigh_clow | extracted core |
 | Injector's added noise figure (stretch) | 0.3 dB or less | 0.11 dB | ff_v162_t105_rlow_chigh | block schematics |
 
-The model bench at the 16 sweep corners at 1.62 V and 105 C gives noise figures from 9.51 dB to 12.79 dB (ff_v162_t105_rhigh_clow), so the noise figure misses the specification at most hot corners at low supply, and its least IIP3 is -15.10 dBm (fs_v162_t105_rhigh_chigh, with ss_hot within 0.01 dB).
+The model bench at all 64 sweep corners (meas/corners.py on 2026-12-24, as `make model_corners` runs it) gives noise figures up to 12.79 dB (ff_v162_t105_rhigh_clow). Sixteen corners miss 10 dB: fourteen of the sixteen at 1.62 V and 105 C, and the two ff corners at 1.98 V and 105 C with res high (10.37 and 10.07 dB); every cold corner reads 7.76 dB or less. Over the sweep its least IIP3 is -15.10 dBm (fs_v162_t105_rhigh_chigh, with ss_hot within 0.01 dB), and its gain agrees with the transistors within 0.54 dB.
 
 The drawn core was to keep 0.5 dB over 16 dB at every sweep corner, a spread of about 5.5 dB, the highest gain under 22 dB and the loopback within 1.8 dB of tt. The gain keeps its 0.5 dB at every crossing (16.55 dB at the least). The spread, the highest gain and the loopback's margin are not met, and signoff/pending lists them with their best figures. doc/crossings.rst holds the sweep's table, each row's worst corner and each block's short bench at every sweep corner, and the design notes record the attempts. A third configuration, signoff/rx_core.toml (kind analog), holds the drawn core's DRC and LVS and its S11 at tt, ss_hot and ff_cold, and passed in the same CI run. The datasheet, doc/datasheet.rst, gives every figure with its source and run.
 
@@ -126,6 +126,7 @@ Two commands cover normal work, from the project's root. The first runs the whol
 | `make two_tone` | two tones at -30 and -40 dBm and one tone, at tt and TWO_TONE_CORNER (ss_hot) | about 9 min |
 | `make mode_change` | test_mon, then test_loop, rising partway through a run, at tt and ff_cold | about 5 min |
 | `make constant_current` | conv_gain at the four corners and power at tt, with a constant and a PTAT reference | about 8 min |
+| `make model_corners` | the model bench at all 64 sweep corners and tt | about 75 min (11 min with seven parallel runs) |
 | `make datasheet_plots` | S11 and gain over the band, and the noise shares of the last `signoff run` | about 12 min |
 
 The project needs `signoff`, the sign-off command installed on this machine, along with ngspice, Magic and the SKY130 kit under $PDK_ROOT. signoff builds nothing and judges the benches, rows, DRC and LVS. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The plot scripts need matplotlib, which CI does not use.
