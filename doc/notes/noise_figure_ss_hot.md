@@ -26,3 +26,7 @@ Each attempt below was run with the model bench at ss_hot, and at tt where shown
 With the kept buffer the model bench (meas/corners.py with the model bench on 2026-12-24) gives 7.26 dB at tt, 7.34 dB at ss_cold and 10.94 dB at ss_hot. Of the sweep's corners at 1.62 V and 105 C, all but the two sf corners with res low miss 10 dB, and the worst is 12.79 dB at ff_v162_t105_rhigh_clow, where fast devices draw the most current through the switching pair. A later run of the model bench at all 64 sweep corners (meas/corners.py on 2026-12-24, revised buffer, as `make model_corners` runs it) gave the same figures there, and two more misses at 1.98 V and 105 C, the ff corners with res high (10.37 and 10.07 dB); every cold corner holds the limit (7.76 dB at most). The row stays in signoff/pending with these figures.
 
 Outside the drawn core nothing more was found: more LO slope needs more buffer current, and the buffer has about 0.5 mW of the 22 mW budget left at tt. The open route is inside the core, a switching pair with more gate area for its flicker noise, retuned with the LO buffer so that the LO swing keeps its 0.8 V.
+
+## 5. Reach of the open route
+
+The shares of the same 64-corner run (noise_sources.csv of each corner, in units of the antenna's own share) bound what a larger switching pair could give. At ss_hot the two switches hold 3.97 of a noise factor of 12.4, so a pair without any noise of its own would read about 9.3 dB there. At ff_v162_t105_rhigh_clow they hold 7.36 of 19.0, the gate returns 4.07 and the LO buffer 2.25, so the same ideal pair would still read about 10.7 dB. Four times the gate area quarters the flicker part; even with all of the switches' shares taken as flicker, that brings ss_hot to about 9.8 dB at best and leaves ff_v162_t105_rhigh_clow near 11.3 dB, before the added gate capacitance slows the LO and raises the other two shares. Closing the row at every sweep corner needs the LO's slope at the crossings raised as well, and the buffer's current for that lies outside the power budget.
