@@ -45,6 +45,8 @@ def noise_entries(values):
     names = {}
     for key, value in values.items():
         if key.startswith(("onoise.", "onoise_")) and key not in ("onoise_spectrum", "onoise_total"):
+            if not math.isfinite(value):
+                raise ModelError(f"the noise listing's value of {key} is not a number")
             names[key[len("onoise."):]] = value
     totals = [name for name in names
               if not any(name != other and name.startswith((other + ".", other + "_")) for other in names)]

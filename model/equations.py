@@ -213,6 +213,9 @@ def emf_of_dbm(dbm, rs=RS):
 
 def complex_of(values, name):
     try:
-        return complex(values[f"real({name})"], values[f"imag({name})"])
+        value = complex(values[f"real({name})"], values[f"imag({name})"])
     except KeyError:
         raise ModelError(f"no complex value {name} in the simulation output") from None
+    if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+        raise ModelError(f"the simulation output's value of {name} is not a number")
+    return value

@@ -251,6 +251,18 @@ def test_missing_column_fails(tmp_path):
         characterise.read_table(table, ["lo_diff"])
 
 
+def test_garbled_value_in_a_tagged_block_fails():
+    blocks = ngspice.tagged("at rf\nreal(port_z) = 1.0e-3.2x\nimag(port_z) = 0.5\n", "at")
+    with pytest.raises(ModelError):
+        equations.complex_of(blocks["rf"], "port_z")
+
+
+def test_garbled_noise_entry_fails():
+    blocks = ngspice.tagged("at band_0\nonoise.m.xdut.xcore.xm1 = 1e-9x\n", "at")
+    with pytest.raises(ModelError):
+        characterise.noise_entries(blocks["band_0"])
+
+
 def test_empty_noise_listing_fails():
     with pytest.raises(ModelError):
         characterise.noise_entries({"onoise_spectrum": 1e-9})
