@@ -37,44 +37,44 @@ The picture is drawn by doc/plot_layout.py from the GDS that `make layout` built
 
 ## 3. Results
 
-The table gives every row of the specification with its worst figure over the specification's four corners (tt; ss_cold ss 1.62 V -40 C res and cap low; ss_hot ss 1.62 V 105 C res and cap high; ff_cold ff 1.98 V -40 C res and cap high). The core rows run on the extracted core, with the LO buffer and the bias network on their schematics, from `signoff run signoff/dolmen_rx.toml` in the CI run (`.ci/run` on a clean clone) of 2026-12-24. The two sizing rows run on the block schematics, since they sweep the widths. The model's rows come from the model bench of the same run, and the noise figure is an estimate from .noise.
+The table gives every row of the specification with its worst figure over the specification's four corners (tt; ss_cold ss 1.62 V -40 C res and cap low; ss_hot ss 1.62 V 105 C res and cap high; ff_cold ff 1.98 V -40 C res and cap high), and in its last column the worst over the 64-corner sweep and tt, which sets the margins (`make corners` and `make model_corners` on 2026-12-24, revised LO buffer; the source is the same as the row's). A row marked not swept was run only at its configuration's corners or at tt. The core rows run on the extracted core, with the LO buffer and the bias network on their schematics, from `signoff run signoff/dolmen_rx.toml` in the CI run (`.ci/run` on a clean clone) of 2026-12-24. The two sizing rows run on the block schematics, since they sweep the widths. The model's rows come from the model bench of the same run, and the noise figure is an estimate from .noise.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| Conversion gain, whole circuit at tt | 16 dB or more | 21.2 dB | tt | extracted core |
-| Conversion gain, every corner | 16 dB or more | 17.4 dB | ss_cold | extracted core |
-| Gain spread over the corners | 6 dB or less | 5.0 dB | 17.4 to 22.4 dB | extracted core |
-| S11, 2.40 to 2.48 GHz | -7 dB or better | -12.3 dB | ss_cold | extracted core |
-| LNA stability, least mu, 0.1 to 10 GHz | 1 or more | 1.031 | ss_hot, at 10 GHz | extracted core |
-| SSB noise figure (estimate) | 10 dB or less | 10.94 dB, not met | ss_hot (7.26 dB at tt) | model |
-| IIP3, IM3 at 1 MHz | -18 dBm or more | -15.1 dBm | ss_hot | model |
-| Model gain against transistors | 1 dB or less | 0.31 dB | tt | model |
-| Loopback coupling at tt | -24 dB by design | -24.1 dB | tt | extracted core |
-| Loopback, rise and fall from tt | 2 dB or less | 1.47 dB, 1.47 dB | ss_hot, ss_cold | extracted core |
-| Power at 1.8 V, 27 C, tt | 22 mW or less | 21.5 mW | tt | extracted core |
-| LNA width, noise figure over the sweep's least | 0.1 dB or less | 0.00 dB | tt | block schematics |
-| Transconductor width, gain below the sweep's most | 0.2 dB or less | 0.03 dB | tt | block schematics |
-| Injector's added noise figure (stretch) | 0.3 dB or less | 0.09 dB | ss_hot | block schematics |
-| LO feedthrough at the IF, 20 mismatch samples (reported) | none | -23.3 to -21.6 dBV | tt | extracted core |
+| Row | Limit | Worst | Where | Source | Worst over the 64-corner sweep |
+|---|---|---|---|---|---|
+| Conversion gain, whole circuit at tt | 16 dB or more | 21.2 dB | tt | extracted core | not swept |
+| Conversion gain, every corner | 16 dB or more | 17.4 dB | ss_cold | extracted core | 16.55 dB, ff_v162_t105_rlow_chigh |
+| Gain spread over the corners | 6 dB or less | 5.0 dB | 17.4 to 22.4 dB | extracted core | 5.90 dB |
+| S11, 2.40 to 2.48 GHz | -7 dB or better | -12.3 dB | ss_cold | extracted core | -11.0 dB, ff_v162_t105_rlow_clow |
+| LNA stability, least mu, 0.1 to 10 GHz | 1 or more | 1.031 | ss_hot, at 10 GHz | extracted core | 1.031, ss_v162_tm40_rlow_chigh |
+| SSB noise figure (estimate) | 10 dB or less | 10.94 dB, not met | ss_hot (7.26 dB at tt) | model | 12.79 dB, not met, ff_v162_t105_rhigh_clow |
+| IIP3, IM3 at 1 MHz | -18 dBm or more | -15.1 dBm | ss_hot | model | -15.10 dBm, fs_v162_t105_rhigh_chigh |
+| Model gain against transistors | 1 dB or less | 0.31 dB | tt | model | 0.54 dB, ss_v198_tm40_rlow_chigh |
+| Loopback coupling at tt | -24 dB by design | -24.1 dB | tt | extracted core | not swept |
+| Loopback, rise and fall from tt | 2 dB or less | 1.47 dB, 1.47 dB | ss_hot, ss_cold | extracted core | 1.55 dB, 1.96 dB, ss_v198_t105_rhigh_chigh, ff_v162_t105_rlow_clow |
+| Power at 1.8 V, 27 C, tt | 22 mW or less | 21.5 mW | tt | extracted core | not swept |
+| LNA width, noise figure over the sweep's least | 0.1 dB or less | 0.00 dB | tt | block schematics | not swept |
+| Transconductor width, gain below the sweep's most | 0.2 dB or less | 0.03 dB | tt | block schematics | not swept |
+| Injector's added noise figure (stretch) | 0.3 dB or less | 0.09 dB | ss_hot | block schematics | 0.11 dB, ff_v162_t105_rlow_chigh |
+| LO feedthrough at the IF, 20 mismatch samples (reported) | none | -23.3 to -21.6 dBV | tt | extracted core | not swept |
 
 The noise figure misses the specification at ss_hot, where the switching pair's flicker noise during its transitions and the switch-gate returns lead, and it stays in signoff/pending with the attempts in the design note on the noise figure at ss_hot. The highest gain, 22.45 dB at ff_cold, lies over the printed 22 dB of the gain_top row, which gates nothing. The model agrees with the two-tone transistor run within 0.6 dB at tt and ss_hot (design note on the two-tone run). The project holds its own rows as well, taken from the budgets and the design review, from the same run.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| Mirror error of M1 and M3, corner supply, 1.62 V and 1.98 V | 10% or less | 7.0% | ff_cold | extracted core |
-| Mirror error over 20 mismatch samples, mean and three sigma (printed) | 10% | -3.3% to 19.5% | tt | extracted core |
-| LO at the switch gates, smaller differential peak | 0.8 V or more | 0.90 V | ss_hot | extracted core |
-| Least M3 drain-source voltage | 0.3 V or more | 0.43 V | ss_hot | extracted core |
-| LNA current change in monitor mode | 1% or less | 0.84% | ss_cold | extracted core |
-| LNA gain to M3's gate (printed) | none | 14.9 to 17.2 dB | | extracted core |
-| Least mu from 1 to 5 GHz (printed) | none | 1.044 | | extracted core |
-| IF offset over 20 mismatch samples, mean and sigma (printed) | none | 1.12 mV, 1.61 mV | tt | extracted core |
-| IF shift from a 1 mV LO input step (printed) | none | 0.004 to 0.046 mV | | extracted core |
+| Row | Limit | Worst | Where | Source | Worst over the 64-corner sweep |
+|---|---|---|---|---|---|
+| Mirror error of M1 and M3, corner supply, 1.62 V and 1.98 V | 10% or less | 7.0% | ff_cold | extracted core | 8.2%, fs_v162_tm40_rhigh_clow |
+| Mirror error over 20 mismatch samples, mean and three sigma (printed) | 10% | -3.3% to 19.5% | tt | extracted core | not swept |
+| LO at the switch gates, smaller differential peak | 0.8 V or more | 0.90 V | ss_hot | extracted core | 0.897 V, ss_v162_t105_rhigh_clow |
+| Least M3 drain-source voltage | 0.3 V or more | 0.43 V | ss_hot | extracted core | 0.413 V, fs_v162_t105_rlow_chigh |
+| LNA current change in monitor mode | 1% or less | 0.84% | ss_cold | extracted core | 0.91%, ss_v162_tm40_rhigh_clow |
+| LNA gain to M3's gate (printed) | none | 14.9 to 17.2 dB | | extracted core | not swept |
+| Least mu from 1 to 5 GHz (printed) | none | 1.044 | | extracted core | not swept |
+| IF offset over 20 mismatch samples, mean and sigma (printed) | none | 1.12 mV, 1.61 mV | tt | extracted core | not swept |
+| IF shift from a 1 mV LO input step (printed) | none | 0.004 to 0.046 mV | | extracted core | not swept |
 
 A second configuration, signoff/crossings.toml, holds the conversion gain, M3's headroom, the LO swing and the loopback window at the worst corner of each row over a sweep of all 64 combinations of process (ss, ff, sf, fs), supply, temperature, res and cap, run on the extracted core by `make corners` with the first LO buffer and again with the revised one (2026-12-24); it keeps the worst corners of both. It also holds 20 mismatch samples of the gain at the corner of least gain, every one at 16 dB or more (16.36 to 16.65 dB). `signoff run signoff/crossings.toml` in the same CI run passed with the following figures.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
+| Row | Limit | Worst | Where | Source | Worst over the 64-corner sweep |
+|---|---|---|---|---|---|
 | Conversion gain, sweep's worst corners | 16 dB or more | 16.55 dB | ff_v162_t105_rlow_chigh | extracted core |
 | Conversion gain, 20 mismatch samples there | 16 dB or more | 16.36 dB | sample 5 | extracted core |
 | Gain spread | 6 dB or less | 5.90 dB | 16.55 to 22.45 dB | extracted core |
