@@ -40,7 +40,7 @@ XCl1   vb_lna vss    sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 * M3's drain sits a switch Vgs below vdd, where the switch gates return, so
 * the replica's drain is held there by a switch replica. A resistor shifts its
 * gate down from the switch replica's drain, fed by 50 uA more from the pmos.
-XM4r   nsw    vdd    m3r_d  vss  sky130_fd_pr__nfet_01v8  w=2    l=0.3  nf=1  ad=0.58 as=0.58 pd=4.6  ps=4.6    $ a switch at its mean density
+XM4r   nsw    vdd    m3r_d  vss  sky130_fd_pr__nfet_01v8  w=6    l=0.6  nf=1  ad=1.74 as=1.74 pd=12.6 ps=12.6   $ a switch at its mean density, W/L at 1/16
 XM3r   m3r_d  ngm    m3r_s  vss  sky130_fd_pr__nfet_01v8  w=9.9 l=0.15 nf=2  ad=1.44 as=2.87 pd=10.4 ps=20.8
 XRs3   m3r_s  vss    vss    sky130_fd_pr__res_high_po  w=10  l=0.95                 $ 72.9 ohm
 XRsh   nsw    ngm    vss    sky130_fd_pr__res_high_po  w=1   l=22                   $ 7.5 kohm, 0.38 V at 50 uA

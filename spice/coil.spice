@@ -7,6 +7,7 @@
 .param ind_ls  = 0.55n
 .param ind_ld  = 0.643n
 .param ind_lsm = 1.5n
+.param ind_llo = 6n
 
 .subckt coil a b ind=1n
 

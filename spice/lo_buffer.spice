@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* lo_buffer.spice    two-stage CML LO buffer, AC-coupled to the switches
+* lo_buffer.spice    two-stage LO buffer, tuned second stage
 * ------------------------------------------------------------------------------
 
 .subckt lo_buffer lo_in lo_p lo_n vb_lo vdd vss
@@ -25,35 +25,32 @@ XR1n  vdd    mid_n  vss  sky130_fd_pr__res_high_po  w=1.41  l=4.43
 * interstage coupling
 * The single-ended drive leaves the first stage's outputs a DC difference
 * (about 40 mV at tt) that skews the LO's duty cycle, so they are AC-coupled
-* to the second stage. Its gates sit at the first stage's output common mode
-* raised by a twelfth of the remaining drop to vdd, which keeps the second
-* stage steering at 105 C, where that common mode is lowest.
+* to the second stage, whose gates are biased from a divider of vdd.
 XCc9  mid_p  g9     sky130_fd_pr__cap_mim_m3_1  w=19  l=19                $ 0.72 pF, 15 MHz with XRb9
 XCc10 mid_n  g10    sky130_fd_pr__cap_mim_m3_1  w=19  l=19
-XRb9  g9     mid_cm vss  sky130_fd_pr__res_high_po  w=0.69  l=30          $ 15 kohm
-XRb10 g10    mid_cm vss  sky130_fd_pr__res_high_po  w=0.69  l=30
-XRcp  mid_p  mid_cm vss  sky130_fd_pr__res_high_po  w=0.69  l=80          $ 38 kohm
-XRcn  mid_n  mid_cm vss  sky130_fd_pr__res_high_po  w=0.69  l=80
-XRcu  vdd    mid_cm vss  sky130_fd_pr__res_high_po  w=0.35  l=210         $ 210 kohm
+XRb9  g9     g_cm   vss  sky130_fd_pr__res_high_po  w=0.69  l=30          $ 15 kohm
+XRb10 g10    g_cm   vss  sky130_fd_pr__res_high_po  w=0.69  l=30
+XRgu  vdd    g_cm   vss  sky130_fd_pr__res_high_po  w=0.35  l=22          $ 0.78 vdd
+XRgd  g_cm   vss    vss  sky130_fd_pr__res_high_po  w=0.35  l=78
+XCgm  g_cm   vss    sky130_fd_pr__cap_mim_m3_1  w=16  l=16
 
-* second stage, differential in, 35 reference copies
-* M11 leaves saturation at ss_hot, where I R is highest, and limits its own
-* current. That keeps M9 and M10 steering instead of both sitting in triode.
-XM9   out_n  g9     s2   vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=8   ad=3.48 as=4.35 pd=26.3 ps=32.9
-XM10  out_p  g10    s2   vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=8   ad=3.48 as=4.35 pd=26.3 ps=32.9
-XM11  s2     vb_lo  vss  vss  sky130_fd_pr__nfet_01v8  w=70  l=0.5   nf=35  ad=10.4 as=10.4 pd=82.4 ps=82.4
-XR2p  vdd    out_p  vss  sky130_fd_pr__res_high_po  w=1.41  l=1.75         $ 680 ohm with the head
-XR2n  vdd    out_n  vss  sky130_fd_pr__res_high_po  w=1.41  l=1.75
+* second stage, 20 reference copies, tuned load
+* The coils from vdd to lo_p and lo_n lie off the core, in rx_top, and the
+* drains drive the switch gates directly, so at the IF the gates see only the
+* coils' few ohms. The tank swings the drains up to 1.2 V above vdd at 1.98 V
+* and 105 C, so cascodes with their gates at vdd take that swing off M9 and M10.
+XM9   c9     g9     s2   vss  sky130_fd_pr__nfet_01v8  w=36  l=0.15  nf=12  ad=5.22 as=6.09 pd=39.5 ps=46.1
+XM10  c10    g10    s2   vss  sky130_fd_pr__nfet_01v8  w=36  l=0.15  nf=12  ad=5.22 as=6.09 pd=39.5 ps=46.1
+XM12  lo_n   vdd    c9   vss  sky130_fd_pr__nfet_01v8  w=48  l=0.15  nf=16  ad=6.96 as=7.83 pd=52.6 ps=59.2   $ wide, for a low Vgs under the drain's swing
+XM13  lo_p   vdd    c10  vss  sky130_fd_pr__nfet_01v8  w=48  l=0.15  nf=16  ad=6.96 as=7.83 pd=52.6 ps=59.2
+XM11  s2     vb_lo  vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=0.5   nf=20  ad=5.8 as=6.38 pd=45.8 ps=50.4
 
-* coupling to the switch gates
-* The gates return to vdd so that M3 keeps 0.3 V at ss_hot. They peak up to
-* 0.65 V above vdd, with Vgs and Vgd of the switches still under 1.6 V.
-* The returns set the gates' differential noise at the IF, so they stay
-* near 3 kohm although they load the second stage.
-XCcp  out_p  lo_p   sky130_fd_pr__cap_mim_m3_1  w=30  l=30                $ 1.8 pF
-XCcn  out_n  lo_n   sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-XRsp  vdd    lo_p   vss  sky130_fd_pr__res_high_po  w=0.69  l=5.25        $ 3 kohm
-XRsn  vdd    lo_n   vss  sky130_fd_pr__res_high_po  w=0.69  l=5.25
+* tank capacitors
+* About 45% of each side's capacitance, the rest the switch gates' and the
+* drains'. The gates' capacitance rises with the swing, so a tank tuned below
+* the LO collapses its swing; this size keeps it above at both cap corners.
+XCtp  lo_p   vss    sky130_fd_pr__cap_mim_m3_1  w=12.5  l=12.5
+XCtn  lo_n   vss    sky130_fd_pr__cap_mim_m3_1  w=12.5  l=12.5
 
 * wire load, kept, since the buffer stays schematic
 Cw1   g6     vss    5f
@@ -61,9 +58,9 @@ Cw2   s1     vss    5f
 Cw3   mid_p  vss    5f
 Cw4   mid_n  vss    5f
 Cw5   s2     vss    5f
-Cw6   out_p  vss    10f
-Cw7   out_n  vss    10f
-Cw8   lo_p   vss    25f                                                   $ with the coupling MIM's met3 plate
+Cw6   c9     vss    5f
+Cw7   c10    vss    5f
+Cw8   lo_p   vss    25f                                                   $ with the tank MIM's met3 plate
 Cw9   lo_n   vss    25f
 Cw10  g9     vss    11f                                                   $ with the interstage MIM's met3 plate
 Cw11  g10    vss    11f

@@ -15,5 +15,7 @@ XLg    rf_in  rf_g  coil  ind={ind_lg}
 XLs    s1     vss   coil  ind={ind_ls}
 XLd    vdd    d2    coil  ind={ind_ld}
 XLsm   s3     vss   coil  ind={ind_lsm}
+XLlop  vdd    lo_p  coil  ind={ind_llo}
+XLlon  vdd    lo_n  coil  ind={ind_llo}
 
 .ends rx_top

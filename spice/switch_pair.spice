@@ -4,9 +4,11 @@
 
 .subckt switch_pair tail lo_p lo_n if_p if_n vdd vss
 
-* switches, eight fingers each for an ABBA common centroid
-XM4   if_n  lo_p  tail  vss  sky130_fd_pr__nfet_01v8  w=32  l=0.3  nf=8  ad=4.64 as=5.8 pd=34.3 ps=42.9  $ L=0.3 for flicker, W for tail headroom at ss_hot
-XM5   if_p  lo_n  tail  vss  sky130_fd_pr__nfet_01v8  w=32  l=0.3  nf=8  ad=4.64 as=5.8 pd=34.3 ps=42.9
+* switches, 24 fingers each for a common centroid
+* Their flicker noise reaches the IF while both conduct, so the gate area is
+* sized for it; the LO tank absorbs the gate capacitance.
+XM4   if_n  lo_p  tail  vss  sky130_fd_pr__nfet_01v8  w=96  l=0.6  nf=24  ad=13.92 as=15.08 pd=103 ps=111.5
+XM5   if_p  lo_n  tail  vss  sky130_fd_pr__nfet_01v8  w=96  l=0.6  nf=24  ad=13.92 as=15.08 pd=103 ps=111.5
 
 * loads, five 600 ohm units a side (head 115 ohm each)
 XRLp1 vdd   if_p  vss  sky130_fd_pr__res_high_po  w=2.85  l=4
