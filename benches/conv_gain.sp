@@ -12,7 +12,7 @@ conv_gain: conversion gain from the antenna port to the differential IF
 .include $ROOT/benches/ports.inc
 .include $ROOT/benches/fixture.inc
 
-.save v(rf_in) v(if_p) v(if_n) v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.tail) v(xdut.s3)
+.save v(rf_in) v(if_p) v(if_n) v(xdut.lo_gp) v(xdut.lo_gn) v(xdut.xcore.tail) v(xdut.s3)
 
 .control
 set num_threads=1
@@ -20,7 +20,7 @@ set num_threads=1
 * 200 ns to settle, then 1 us holding whole RF, LO and IF periods
 tran 10p 1.2u 0 10p
 
-let lo_diff = v(xdut.lo_p) - v(xdut.lo_n)
+let lo_diff = v(xdut.lo_gp) - v(xdut.lo_gn)
 let m3_vds = v(xdut.xcore.tail) - v(xdut.s3)
 let if_cm = (v(if_p) + v(if_n)) / 2
 meas tran lo_high max lo_diff from=200n to=1.2u

@@ -27,6 +27,7 @@ XLg     rf_in     rf_g       coil  ind={ind_lg}
 XLs     s1        0          coil  ind={ind_ls}
 XLd     vdd       d2         coil  ind={ind_ld}
 XLsm    s3_coil   0          coil  ind={ind_lsm}
+XLlo    lo_p      lo_n       vdd   coil_tap  ind={ind_llo}  k={k_llo}
 vs3     s3        s3_coil    0
 
 * test pins idle, IF and monitor loads

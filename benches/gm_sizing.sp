@@ -40,6 +40,7 @@ Xgm     d2      s3      drain vb_gm   0       gm_stage  nf3={nf3_sweep}
 vdrain  tail    drain   0
 Xsw     tail    lo_p    lo_n  if_p    if_n    vdd     0    switch_pair
 Xlo     lo_in   lo_p    lo_n  vb_lo   vdd     0       lo_buffer
+XLlo    lo_p    lo_n    vdd   coil_tap  ind={ind_llo}  k={k_llo}
 Rlo     lo_in   0       50
 Rif     if_p    if_n    10k
 

@@ -35,6 +35,7 @@ Xlna    rf_g    g1      s1    d2     vb_lna  vb_cas  vdd  0  lna  nf1={nf1_sweep
 Xgm     d2      s3      tail  vb_gm  0       gm_stage
 Xsw     tail    lo_p    lo_n  if_p   if_n    vdd     0    switch_pair
 Xlo     lo_in   lo_p    lo_n  vb_lo  vdd     0       lo_buffer
+XLlo    lo_p    lo_n    vdd   coil_tap  ind={ind_llo}  k={k_llo}
 Rlo     lo_in   0       50
 Rif     if_p    if_n    10k
 

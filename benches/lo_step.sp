@@ -7,7 +7,7 @@ lo_step: LO swing, headroom and a 1 mV step at the LO input, whole receiver
 .control
 set num_threads=1
 option method=gear
-save v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.tail) v(if_p) v(if_n)
+save v(xdut.lo_gp) v(xdut.lo_gn) v(xdut.xcore.tail) v(if_p) v(if_n)
 
 * windows of whole LO periods on a 2 ps grid, the step falling at period 59
 * (24.1 ns): one just after it, one 30 ns later once both couplings settle
@@ -19,8 +19,8 @@ let i_late_end = floor(146 * period / 2p)
 
 * run without the step, which also gives the static figures
 tran 2p 60n 0
-linearize v(xdut.lo_p) v(xdut.lo_n) v(xdut.xcore.tail) v(if_p) v(if_n)
-let vdiff = v(xdut.lo_p) - v(xdut.lo_n)
+linearize v(xdut.lo_gp) v(xdut.lo_gn) v(xdut.xcore.tail) v(if_p) v(if_n)
+let vdiff = v(xdut.lo_gp) - v(xdut.lo_gn)
 let ifd = v(if_p) - v(if_n)
 let ifc = (v(if_p) + v(if_n)) / 2
 let lo_win = vdiff[i_late, i_late_end]
@@ -41,7 +41,7 @@ let k = i_late
 while vdiff[k] >= 0 or vdiff[k + 1] < 0
   let k = k + 1
 end
-let vgd = v(xdut.lo_p)[k] - v(if_n)[k]
+let vgd = v(xdut.lo_gp)[k] - v(if_n)[k]
 
 * kept as strings across the change of plot
 set fig_swing = "$&lo_swing"

@@ -35,8 +35,8 @@ XRgd  g_cm   vss    vss  sky130_fd_pr__res_high_po  w=0.35  l=78
 XCgm  g_cm   vss    sky130_fd_pr__cap_mim_m3_1  w=16  l=16
 
 * second stage, 20 reference copies, tuned load
-* The coils from vdd to lo_p and lo_n lie off the core, in rx_top, and the
-* drains drive the switch gates directly, so at the IF the gates see only the
+* The centre-tapped coil from lo_p to lo_n, tapped at vdd, lies off the core,
+* in rx_top, and the drains drive the switch gates directly, so at the IF the gates see only the
 * coils' few ohms. The tank swings the drains up to 1.2 V above vdd at 1.98 V
 * and 105 C, so cascodes with their gates at vdd take that swing off M9 and M10.
 XM9   c9     g9     s2   vss  sky130_fd_pr__nfet_01v8  w=36  l=0.15  nf=12  ad=5.22 as=6.09 pd=39.5 ps=46.1
@@ -45,12 +45,13 @@ XM12  lo_n   vdd    c9   vss  sky130_fd_pr__nfet_01v8  w=48  l=0.15  nf=16  ad=6
 XM13  lo_p   vdd    c10  vss  sky130_fd_pr__nfet_01v8  w=48  l=0.15  nf=16  ad=6.96 as=7.83 pd=52.6 ps=59.2
 XM11  s2     vb_lo  vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=0.5   nf=20  ad=5.8 as=6.38 pd=45.8 ps=50.4
 
-* tank capacitors
-* About 45% of each side's capacitance, the rest the switch gates' and the
-* drains'. The gates' capacitance rises with the swing, so a tank tuned below
-* the LO collapses its swing; this size keeps it above at both cap corners.
-XCtp  lo_p   vss    sky130_fd_pr__cap_mim_m3_1  w=12.5  l=12.5
-XCtn  lo_n   vss    sky130_fd_pr__cap_mim_m3_1  w=12.5  l=12.5
+* tank capacitor, two plates swapped for symmetry
+* About 40% of the differential capacitance, the rest the switch gates' and
+* the drains'. The gates' capacitance rises with the swing, so a tank tuned
+* below the LO collapses its swing; this size keeps it above at both cap
+* corners, 25% in capacitance short of that edge.
+XCtp  lo_p   lo_n   sky130_fd_pr__cap_mim_m3_1  w=6.25  l=6.25
+XCtn  lo_n   lo_p   sky130_fd_pr__cap_mim_m3_1  w=6.25  l=6.25
 
 * wire load, kept, since the buffer stays schematic
 Cw1   g6     vss    5f
