@@ -8,8 +8,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from model import decks, equations, netlist, ngspice
 from model.characterise import Corner
 from model.errors import ModelError
@@ -51,21 +49,6 @@ def transistor_gain_db(folder, header, cells):
 # Noise
 # ------------------------------------------------------------------------------
 
-def quasi_static(densities, flicker, white):
-    """Time-averaged IF density of one source behind M3 over the frozen phases.
-
-    Noise that is white over the LO harmonics' bands folds from all of them, so
-    its phases average in power. Low-frequency noise lands at the IF only
-    through the mean of its transfer over the period, whose sign holds at every
-    phase, so its root densities average instead.
-    """
-    densities = np.asarray(densities)
-    flicker = np.asarray(flicker)
-    if white:
-        return float(np.mean(densities - flicker) + np.mean(np.sqrt(flicker)) ** 2)
-    return float(np.mean(np.sqrt(densities)) ** 2)
-
-
 def noise(corner):
     """SSB noise factor at 290 K and each source group's part of it, all at the IF output."""
     z2 = abs(corner.z_if) ** 2
@@ -79,18 +62,26 @@ def noise(corner):
 
     # ahead of the switches: M3's drain current in every band, through the switching function
     added = {}
-    behind, white = corner.if_sources
+    sources = corner.if_sources
     for name in set().union(*(corner.rf_density[label] for label in bands.values())):
-        if not netlist.matches(name, behind):
+        if not netlist.matches(name, sources["behind"]):
             density = {key: corner.rf_density[label].get(name, 0.0) for key, label in bands.items()}
             added[name] = equations.folded(density, c) * z2
 
     # behind them: the frozen phases
+    parts = {}
     for name in set().union(*corner.if_density):
-        if netlist.matches(name, behind):
-            added[name] = quasi_static([phase.get(name, 0.0) for phase in corner.if_density],
-                                       [phase.get(name, 0.0) for phase in corner.if_flicker],
-                                       netlist.matches(name, white))
+        if netlist.matches(name, sources["behind"]):
+            parts[name] = equations.frozen_noise([phase.get(name, 0.0) for phase in corner.if_density],
+                                                 [phase.get(name, 0.0) for phase in corner.if_flicker],
+                                                 netlist.matches(name, sources["white"]))
+
+    # Low-frequency noise at the switch gates takes the injected transfer.
+    # The switches' white noise keeps its frozen-phase power average, because
+    # it folds from every LO harmonic's sidebands and the injection measures
+    # only the transfer's mean at low frequency.
+    added.update(equations.injected_noise(parts, lambda name: netlist.matches(name, sources["gates"]),
+                                          transfer_ratio(corner)))
 
     with open(corner.folder.parent / "noise_sources.csv", "w") as table:
         table.write("source,group,share_of_factor\n")
@@ -104,23 +95,32 @@ def noise(corner):
     return factor, equations.shares(source_signal, source_total, grouped)
 
 
+def transfer_ratio(corner):
+    """Injected transfer from a switch gate to the IF over the frozen phases' own."""
+    frozen = equations.frozen_transfer(corner.frozen_transfer)
+    if frozen <= 0:
+        raise ModelError("the frozen phases give no transfer from the switch gate")
+    return abs(corner.injected_transfer) / frozen
+
+
 def group(name, corner):
     """The block of a noise entry, by its instance path."""
-    behind, _ = corner.if_sources
+    sources = corner.if_sources
     roles = {f"m.xdut.xcore.{device.name.lower()}.": role for role, device in corner.devices.items()}
     for prefix, role in roles.items():
         if name.startswith(prefix):
             return role
     if name.startswith("r.xdut.xcore.rgate_"):
         return "gate_resistance_" + name.split("rgate_")[1].split("_")[0].replace("switch", "switches")
-    for prefix, label in (("m.xdut.xlo.", "lo_buffer"), ("r.xdut.xlo.xrs", "switch_gate_returns"),
-                          ("r.xdut.xlo.", "lo_buffer"), ("rif", "if_bench_load"),
+    if netlist.matches(name, sources["coils"]):
+        return "coil_llo"
+    for prefix, label in (("m.xdut.xlo.", "lo_buffer"), ("r.xdut.xlo.", "lo_buffer"), ("rif", "if_bench_load"),
                           ("m.xdut.xbias.", "bias"), ("r.xdut.xbias.", "bias"), ("rref", "bias"),
                           ("r.xdut.xlg.", "coil_lg"), ("r.xdut.xls.", "coil_ls"), ("r.xdut.xld.", "coil_ld"),
                           ("r.xdut.xlsm.", "coil_lsm")):
         if name.startswith(prefix):
             return label
-    if netlist.matches(name, behind):
+    if netlist.matches(name, sources["behind"]):
         return "if_loads"
     if name.startswith(("m.xdut.xcore.", "r.xdut.xcore.")):
         return "core_other"
@@ -185,6 +185,9 @@ def main():
     print(f"nf_ssb_db = {equations.db10(factor):.3f}")
     for name, value in linearity.items():
         print(f"{name} = {value:.3f}")
+    print(f"switching_transfer_vv = {abs(corner.injected_transfer):.4f}")
+    print(f"switching_transfer_frozen_vv = {equations.frozen_transfer(corner.frozen_transfer):.4f}")
+    print(f"switching_transfer_ratio_db = {equations.db20(transfer_ratio(corner)):.3f}")
     print(f"transistor_gain_db = {transistors_db:.3f}")
     print(f"a_lna_db = {equations.db20(abs(corner.a_lna)):.3f}")
     print(f"gm3_ms = {abs(corner.gm3) * 1e3:.3f}")
@@ -192,6 +195,7 @@ def main():
     print(f"c0 = {abs(corner.c[0]):.5f}")
     print(f"z_if_ohm = {abs(corner.z_if):.1f}")
     print(f"lo_phase_error_v = {corner.phase_error:.4f}")
+    print(f"lo_split_error = {corner.split_error:.4f}")
     print(f"lo_clipped_phases = {corner.clipped}")
     print(f"if_offset_mv = {corner.if_offset * 1e3:.3f}")
     print(f"nf_share_antenna_signal_band = {1 / factor:.4f}")

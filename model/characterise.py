@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model import decks, netlist, ngspice
-from model.equations import complex_of, fourier, surface
+from model.equations import complex_of, fourier, surface, tone_transfer
 from model.errors import ModelError
 
 PHASES = 32
@@ -36,6 +36,22 @@ def read_table(path, names):
     return data[:, 0], {name: data[:, header.index(name)] for name in names}
 
 
+def value(values, name):
+    """One printed number of a simulation's block, which must be there."""
+    if name not in values or not math.isfinite(values[name]):
+        raise ModelError(f"the simulation printed no number for {name}")
+    return values[name]
+
+
+def stage_split(current_p, current_n):
+    """The second stage's split, (i_p - i_n) / (i_p + i_n), of the currents under lo_p and lo_n."""
+    current_p, current_n = np.asarray(current_p, dtype=float), np.asarray(current_n, dtype=float)
+    total = current_p + current_n
+    if np.any(total == 0):
+        raise ModelError("the LO buffer's second stage carries no current")
+    return (current_p - current_n) / total
+
+
 def noise_entries(values):
     """Device totals of a noise1 listing, {device: density}, and each device's flicker part.
 
@@ -59,6 +75,12 @@ def noise_entries(values):
     return entries, flicker
 
 
+def read_injection(path, start, stop):
+    """Transfer from the injected source to the differential IF at the tone, over whole periods."""
+    time, columns = read_table(path, ["if_diff", "inject"])
+    return tone_transfer(time, columns["if_diff"], columns["inject"], decks.F_INJECT, start, stop, 1 / decks.F_LO)
+
+
 class Corner:
     """Every parameter of the model at one corner, from the block simulations."""
 
@@ -68,17 +90,26 @@ class Corner:
         self.header = header
         self.temp = temp
         text = Path(cells).read_text()
+        if not decks.TOP_FILE.is_file():
+            raise ModelError(f"{decks.TOP_FILE} is missing")
+        top = decks.TOP_FILE.read_text()
         self.cells = cells
 
         plain, self.devices, _ = netlist.probed(text, test_currents=True)
         noisy, _, _ = netlist.probed(text, gate_resistors=True)
-        frozen, _, self.holds = netlist.probed(text, gate_resistors=True, test_currents=True, lo_holds=True)
-        self.if_sources = netlist.if_sources(text)
+        frozen, _, self.holds = netlist.probed(text, gate_resistors=True, test_currents=True, lo_holds=True,
+                                               injection=True)
+        injected, _, _ = netlist.probed(text, gate_resistors=True, injection=True)
+        held = netlist.held_top(text, top)
+        self.if_sources = netlist.if_sources(text, top)
+        self.currents = netlist.stage_currents(text)
         self.netlists = {}
-        for name, body in (("plain", plain), ("noisy", noisy), ("frozen", frozen)):
+        for name, body in (("plain", plain), ("noisy", noisy), ("frozen", frozen), ("injected", injected)):
             path = self.folder / f"cells_{name}.spice"
             path.write_text(body)
             self.netlists[name] = path
+        self.top = self.folder / "rx_top_held.spice"
+        self.top.write_text(held)
 
     def run(self, name, body, cells):
         return ngspice.run(self.folder, name, body, self.header, cells)
@@ -115,7 +146,7 @@ class Corner:
     @staticmethod
     def need(blocks, label):
         if label not in blocks:
-            raise ModelError(f"the static run printed nothing at {label}")
+            raise ModelError(f"the run printed nothing at {label}")
         return blocks[label]
 
     def rf_noise(self):
@@ -132,9 +163,10 @@ class Corner:
     # --------------------------------------------------------------------------
 
     def lo_alone(self):
-        self.run("lo_alone", decks.lo_body(self.holds), self.cells)
+        self.run("lo_alone", decks.lo_body(self.holds, self.currents), self.netlists["plain"])
         nets = sorted({decks.lo_buffer_node(net) for pair in self.holds.values() for net in pair})
-        columns = [f"v({net})" for net in nets] + ["v(if_p)", "v(if_n)"]
+        gates = [f"v({decks.NODES[port]})" for port in ("lo_p", "lo_n")]
+        columns = [f"v({net})" for net in nets] + gates + self.currents + ["v(vdd)", "v(if_p)", "v(if_n)"]
         time, wave = read_table(self.folder / "lo_alone.txt", columns)
 
         period = 1 / decks.F_LO
@@ -154,57 +186,56 @@ class Corner:
                             for name, (top, bottom) in self.holds.items()}
         self.hold_values["hold_if_p"] = mean("v(if_p)")
         self.hold_values["hold_if_n"] = mean("v(if_n)")
+        self.supply = mean("v(vdd)")
         self.gate = {port: folded_period(f"v({decks.NODES[port]})") for port in ("lo_p", "lo_n")}
         self.gate_diff = self.gate["lo_p"] - self.gate["lo_n"]
+        self.split_target = stage_split(*(folded_period(current) for current in self.currents))
         self.if_offset = mean("v(if_p)") - mean("v(if_n)")
 
-    def buffer_side(self, port):
-        """The LO buffer's own net on the coupling capacitor of port, and the hold's sign there."""
-        for name, (top, bottom) in self.holds.items():
-            if port in (top, bottom):
-                return name, *((bottom, 1.0) if top == port else (top, -1.0))
-        raise ModelError(f"no coupling capacitor on {port}")
-
     def frozen(self):
-        """Quasi-static phases: lo_in at the level whose DC output matches the LO's
-        phase, then the coupling holds moved so that each switch gate sits exactly
-        where the LO transient had it."""
+        """Quasi-static phases: each tank coil's hold puts its switch gate where
+        the LO transient had it, and lo_in sits at the DC level whose second-stage
+        current split matches the transient's at that phase."""
+        centred = {f"hold_{port}": float(np.mean(self.gate[port])) - self.supply for port in self.gate}
+        hold_values = {**self.hold_values, **centred}
+
         low, high, step = -0.9, 0.9, 0.005
-        sides = {port: self.buffer_side(port) for port in ("lo_p", "lo_n")}
-        outputs = [f"v({decks.lo_buffer_node(net)})" for _, net, _ in sides.values()]
-        self.run("transfer", decks.transfer_body(self.temp, self.hold_values, low, high, step, outputs),
+        self.run("transfer", decks.transfer_body(self.temp, hold_values, self.top, self.currents, low, high, step),
                  self.netlists["frozen"])
-        level, columns = read_table(self.folder / "transfer.txt", ["lo_diff", *outputs])
-        curve = columns["lo_diff"]
+        level, columns = read_table(self.folder / "transfer.txt", self.currents)
+        curve = stage_split(*(columns[current] for current in self.currents))
 
         # the monotonic stretch through zero; phases beyond it sit at its ends
         first, last = sorted((int(np.argmin(curve)), int(np.argmax(curve))))
         stretch = slice(first, last + 1)
         if not (np.diff(curve[stretch]) > 0).all() and not (np.diff(curve[stretch]) < 0).all():
-            raise ModelError("the frozen LO buffer's transfer is not monotonic between its extremes")
+            raise ModelError("the frozen LO buffer's split is not monotonic between its extremes")
         order = np.argsort(curve[stretch])
-        self.clipped = int(np.sum((self.gate_diff < curve.min()) | (self.gate_diff > curve.max())))
-        levels = np.interp(self.gate_diff, curve[stretch][order], level[stretch][order])
+        reached = (self.split_target > curve.min()) & (self.split_target < curve.max())
+        self.clipped = int(PHASES - np.sum(reached))
+        levels = np.interp(self.split_target, curve[stretch][order], level[stretch][order])
+        slopes = np.gradient(curve, level)
 
-        holds = []
-        for index, phase_level in enumerate(levels):
-            values = {}
-            for (port, (name, net, sign)), column in zip(sides.items(), outputs):
-                buffer_output = np.interp(phase_level, level, columns[column])
-                values[f"v.xdut.xlo.vhold_{name}"] = sign * (self.gate[port][index] - buffer_output)
-            holds.append(values)
+        holds = [{f"v.xdut.vhold_{port}": self.gate[port][index] - self.supply for port in self.gate}
+                 for index in range(PHASES)]
 
-        # The gate returns draw their current through the holds from the buffer's
-        # outputs, which moves them, so the holds take one corrective step.
-        log = self.run("holds", decks.phases_body(self.temp, self.hold_values, levels, holds,
+        # Each coil's loss and the supply's own resistor drop the gate by the
+        # buffer's current at that phase, and the split moves with the gates'
+        # voltage on the cascodes, so the holds and the levels take one
+        # corrective step from the operating points.
+        log = self.run("holds", decks.phases_body(self.temp, hold_values, self.top, self.currents, levels, holds,
                                                   operating_points_only=True), self.netlists["frozen"])
         blocks = ngspice.tagged(log, "phase")
         for index, values in enumerate(holds):
-            for port, (name, _, sign) in sides.items():
-                got = blocks[str(index)][f"v({decks.NODES[port]})"]
-                values[f"v.xdut.xlo.vhold_{name}"] += sign * (self.gate[port][index] - got)
+            point = self.need(blocks, str(index))
+            for port in self.gate:
+                values[f"v.xdut.vhold_{port}"] += self.gate[port][index] - value(point, f"v({decks.NODES[port]})")
+            got = stage_split(value(point, "stage_p"), value(point, "stage_n"))
+            slope = np.interp(levels[index], level, slopes)
+            if reached[index] and abs(slope) > 0.1:
+                levels[index] = np.clip(levels[index] + (self.split_target[index] - got) / slope, low, high)
 
-        log = self.run("phases", decks.phases_body(self.temp, self.hold_values, levels, holds),
+        log = self.run("phases", decks.phases_body(self.temp, hold_values, self.top, self.currents, levels, holds),
                        self.netlists["frozen"])
         blocks = ngspice.tagged(log, "phase")
         if sorted(map(int, blocks)) != list(range(PHASES)):
@@ -212,17 +243,21 @@ class Corner:
 
         n = decks.NODES
         self.split = {0: [], **{k: [] for k in range(1, 8)}}
-        self.if_density, self.if_flicker, frozen_diff = [], [], []
+        self.if_density, self.if_flicker, self.frozen_transfer = [], [], []
+        frozen_diff, frozen_split = [], []
         for index in range(PHASES):
             values = blocks[str(index)]
-            frozen_diff.append(values[f"v({n['lo_p']})"] - values[f"v({n['lo_n']})"])
+            frozen_diff.append(value(values, f"v({n['lo_p']})") - value(values, f"v({n['lo_n']})"))
+            frozen_split.append(stage_split(value(values, "stage_p"), value(values, "stage_n")))
             self.split[0].append(complex_of(values, "split_0_z"))
             for k in range(1, 8):
-                self.split[k].append(complex(values[f"split_{k}_re"], values[f"split_{k}_im"]))
+                self.split[k].append(complex(value(values, f"split_{k}_re"), value(values, f"split_{k}_im")))
+            self.frozen_transfer.append(complex_of(values, "inject_z"))
             entries, flicker = noise_entries(values)
             self.if_density.append({name: value ** 2 for name, value in entries.items()})
             self.if_flicker.append(flicker)
         self.phase_error = float(np.max(np.abs(np.array(frozen_diff) - self.gate_diff)))
+        self.split_error = float(np.max(np.abs(np.array(frozen_split) - self.split_target)[reached], initial=0.0))
 
         # the pair's split against its tail current, i_p - i_n = b1 i + b2 i^2 + b3 i^3 at each phase
         curvature = []
@@ -235,6 +270,14 @@ class Corner:
         self.c = {0: fourier(self.split[0], 0)}
         for k in HARMONICS:
             self.c[k] = fourier(self.split[k], k)
+
+    # --------------------------------------------------------------------------
+    # Injection
+    # --------------------------------------------------------------------------
+
+    def injection(self):
+        self.run("injection", decks.injection_body(), self.netlists["injected"])
+        self.injected_transfer = read_injection(self.folder / "injection.txt", *decks.injection_window())
 
     # --------------------------------------------------------------------------
     # M1 and M3 alone
@@ -258,5 +301,6 @@ class Corner:
         self.rf_noise()
         self.lo_alone()
         self.frozen()
+        self.injection()
         self.polynomials()
         return self

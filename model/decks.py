@@ -6,15 +6,18 @@ import re
 from pathlib import Path
 
 from model.errors import ModelError
+from model.netlist import INJECTED
 
 ROOT = Path(__file__).resolve().parent.parent
 
-F_LO   = 2.449e9
-F_RF   = 2.451e9
-F_IF   = 2e6
-F_BEAT = 1e6
-LO_EMF = 0.63246
-T0     = 290.0
+F_LO       = 2.449e9
+F_RF       = 2.451e9
+F_IF       = 2e6
+F_BEAT     = 1e6
+F_INJECT   = 3e6
+LO_EMF     = 0.63246
+INJECT_EMF = 1e-3
+T0         = 290.0
 
 # the cells that the configuration supplies; the benches' own copies are dropped
 CELL_FILES = ("lna", "gm_stage", "switch_pair", "injector", "rx_core", "bias", "lo_buffer")
@@ -28,10 +31,13 @@ NODES = {
     "lo_p": "xdut.lo_p", "lo_n": "xdut.lo_n",
 }
 
+TOP_FILE = ROOT / "spice" / "rx_top.spice"
 
-def bench_text(name):
+
+def bench_text(name, top=None):
     """A bench file of the project with $ROOT filled in, its own include files
-    inlined, and the cells' files left out, since the configuration supplies them."""
+    inlined, and the cells' files left out, since the configuration supplies them.
+    A top file, if given, stands in for spice/rx_top.spice."""
     path = ROOT / "benches" / name
     if not path.is_file():
         raise ModelError(f"bench file {path} is missing")
@@ -41,7 +47,10 @@ def bench_text(name):
         if match and Path(match[1]).stem in CELL_FILES:
             continue
         if match and Path(match[1]).parent == ROOT / "benches":
-            lines.append(bench_text(Path(match[1]).name))
+            lines.append(bench_text(Path(match[1]).name, top))
+            continue
+        if match and top and Path(match[1]) == TOP_FILE:
+            lines.append(f".include {top}")
             continue
         lines.append(line)
     return "\n".join(lines)
@@ -74,8 +83,11 @@ Iif     if_n      if_p       dc 0  ac 0
 """
 
 
-def fixture():
-    return bench_text("fixture.inc")
+def fixture(top=None):
+    text = bench_text("fixture.inc", top)
+    if top and f".include {top}" not in text:
+        raise ModelError(f"the fixture does not include {TOP_FILE}")
+    return text
 
 
 def print_complex(name, expression):
@@ -142,29 +154,67 @@ def rf_noise_body(temp):
 
 
 # ------------------------------------------------------------------------------
-# LO alone: the switch gates over whole periods
+# LO alone: the switch gates and the second stage's split over whole periods
 # ------------------------------------------------------------------------------
 
 LO_SETTLE = 60e-9
 LO_PERIODS = 8
 
 
-def lo_body(holds):
+def lo_body(holds, currents):
     nets = sorted({lo_buffer_node(net) for pair in holds.values() for net in pair})
     stop = LO_SETTLE
     start = stop - (LO_PERIODS + 1) / F_LO
-    saved = " ".join(f"v({net})" for net in [*nets, "if_p", "if_n"])
+    saved = " ".join([*(f"v({net})" for net in [*nets, NODES["lo_p"], NODES["lo_n"], "vdd", "if_p", "if_n"]),
+                      *currents])
     return f"""
 .param rf_emf=0 lo_emf={LO_EMF} test_emf=0 loop_level=0 mon_level=0 iref_ptat=1
 {bench_text('ports.inc')}
 {fixture()}
 .control
 set num_threads=1
+save {saved}
 tran 2p {stop:.6g} {start:.6g} 2p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata lo_alone.txt {saved}
+.endc
+"""
+
+
+# ------------------------------------------------------------------------------
+# Injection: a tone in series with one switch gate, RF off
+# ------------------------------------------------------------------------------
+
+INJECT_SETTLE = 100e-9
+INJECT_PERIODS = 1
+
+
+def injection_window():
+    """Start and stop of the read, whole periods of the injected tone after the settling time."""
+    return INJECT_SETTLE, INJECT_SETTLE + INJECT_PERIODS / F_INJECT
+
+
+def injection_body():
+    """The LO on, RF off and the tone in series with one switch gate."""
+    start, stop = injection_window()
+    margin = 2 / F_LO
+    return f"""
+.param rf_emf=0 lo_emf={LO_EMF} test_emf=0 loop_level=0 mon_level=0 iref_ptat=1
+.param inject_emf={INJECT_EMF} inject_freq={F_INJECT}
+{bench_text('ports.inc')}
+{fixture()}
+.control
+set num_threads=1
+save v(if_p) v(if_n) v(xdut.xcore.inject_sense)
+tran 10p {stop + margin:.6g} {start - margin:.6g} 10p
+let if_diff = v(if_p) - v(if_n)
+let inject = v(xdut.xcore.inject_sense)
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata injection.txt if_diff inject
 .endc
 """
 
@@ -177,23 +227,24 @@ def hold_params(hold_values):
     return ".param " + " ".join(f"{name}={value:.9g}" for name, value in hold_values.items())
 
 
-def frozen_prelude(temp, hold_values):
-    return "\n".join([ports(temp, lo_dc=True), hold_params(hold_values), fixture(),
+def frozen_prelude(temp, hold_values, top):
+    return "\n".join([ports(temp, lo_dc=True), hold_params(hold_values),
+                      f".param inject_emf=0 inject_freq={F_INJECT}", fixture(top),
                       "Lhif_p  if_p  hif_p  1", "Vhif_p  hif_p  0  dc {hold_if_p}",
                       "Lhif_n  if_n  hif_n  1", "Vhif_n  hif_n  0  dc {hold_if_n}"])
 
 
-def transfer_body(temp, hold_values, low, high, step, outputs):
+def transfer_body(temp, hold_values, top, currents, low, high, step):
     return f"""
-{frozen_prelude(temp, hold_values)}
+{frozen_prelude(temp, hold_values, top)}
 .control
 set num_threads=1
+save {' '.join(currents)}
 dc vlo {low:.6g} {high:.6g} {step:.6g}
-let lo_diff = v({NODES['lo_p']}) - v({NODES['lo_n']})
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata transfer.txt lo_diff {' '.join(outputs)}
+wrdata transfer.txt {' '.join(currents)}
 .endc
 """
 
@@ -202,23 +253,26 @@ wrdata transfer.txt lo_diff {' '.join(outputs)}
 SWITCH_SWEEP = 1.2e-3
 
 
-def phases_body(temp, hold_values, levels, holds, harmonics=7, operating_points_only=False):
+def phases_body(temp, hold_values, top, currents, levels, holds, harmonics=7, operating_points_only=False):
     n = NODES
     split = f"(v({n['switch_p_sense']}) - v({n['switch_n_sense']})) / v({n['m3_sense']})"
-    lines = [frozen_prelude(temp, hold_values), ".control", "set num_threads=1",
+    inject = f"@v.xdut.xcore.vinject_{INJECTED}[acmag]"
+    lines = [frozen_prelude(temp, hold_values, top), ".control", "set num_threads=1",
              "alter @vrf[acmag]=0", "alter @i.xdut.xcore.itest_m3[acmag]=1"]
     for index, level in enumerate(levels):
         lines += [f"alter @vlo[dc]={level:.9g}"]
         lines += [f"alter @{source}[dc]={value:.9g}" for source, value in holds[index].items()]
-        lines += ["op", f"echo phase {index}",
-                  f"print v({n['lo_p']}) v({n['lo_n']})"]
+        lines += ["op", f"echo phase {index}", f"print v({n['lo_p']}) v({n['lo_n']})",
+                  f"let stage_p = {currents[0]}", f"let stage_n = {currents[1]}", "print stage_p stage_n"]
         if operating_points_only:
             continue
         lines += [f"ac lin 1 {F_IF} {F_IF}", print_complex("split_0", split)]
         lines += [f"ac lin {harmonics} {F_LO} {harmonics * F_LO}", f"let split_z = {split}"]
         lines += [f"let split_{k}_re = real(split_z[{k - 1}])\nlet split_{k}_im = imag(split_z[{k - 1}])\n"
                   f"print split_{k}_re split_{k}_im" for k in range(1, harmonics + 1)]
-        lines += ["alter @i.xdut.xcore.itest_m3[acmag]=0", "alter @vlo[acmag]=1",
+        lines += ["alter @i.xdut.xcore.itest_m3[acmag]=0", f"alter {inject}=1",
+                  f"ac lin 1 {F_INJECT} {F_INJECT}", print_complex("inject", "v(if_p) - v(if_n)"),
+                  f"alter {inject}=0", "alter @vlo[acmag]=1",
                   f"noise v(if_p, if_n) vlo lin 1 {F_IF} {F_IF} 1", "print all",
                   "alter @vlo[acmag]=0",
                   f"dc i.xdut.xcore.itest_m3 {-SWITCH_SWEEP:.6g} {SWITCH_SWEEP * 1.001:.6g} {SWITCH_SWEEP / 12:.6g}",

@@ -41,6 +41,54 @@ def switching_efficiency(c1):
 
 
 # ------------------------------------------------------------------------------
+# Injected tone
+# ------------------------------------------------------------------------------
+
+def running_integral(time, wave, at):
+    """Integral of the piecewise-linear wave from its first point to each time in at, exactly."""
+    steps = np.diff(time)
+    slopes = np.divide(np.diff(wave), steps, out=np.zeros_like(steps), where=steps > 0)
+    area = np.concatenate(([0.0], np.cumsum(steps * (wave[1:] + wave[:-1]) / 2)))
+    index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
+    elapsed = at - time[index]
+    return area[index] + wave[index] * elapsed + slopes[index] * elapsed ** 2 / 2
+
+
+def tone(time, wave, frequency, start, stop, smoothing):
+    """Complex amplitude A of wave = Re(A exp(j w t)) at frequency over [start, stop].
+
+    The window must hold whole periods of the tone. The wave is first averaged
+    over one period of smoothing (the LO's), which nulls the LO and its
+    harmonics, and the average's own loss at the tone is taken out again.
+    """
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2 or not np.isfinite(wave).all():
+        raise ModelError("the waveform is garbled")
+    if (np.diff(time) < 0).any():
+        raise ModelError("the waveform's time runs backwards")
+    periods = (stop - start) * frequency
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
+        raise ModelError(f"the window holds {periods:.4g} periods of {frequency:.4g} Hz, not a whole number")
+    if start - smoothing / 2 < time[0] or stop + smoothing / 2 > time[-1]:
+        raise ModelError(f"the waveform from {time[0]:.4g} to {time[-1]:.4g} s does not cover the window")
+
+    grid = np.linspace(start, stop, int(math.ceil(8 * (stop - start) / smoothing)) + 1)
+    mean = (running_integral(time, wave, grid + smoothing / 2)
+            - running_integral(time, wave, grid - smoothing / 2)) / smoothing
+    weight = np.exp(-2j * math.pi * frequency * grid)
+    amplitude = 2 * np.trapezoid(mean * weight, grid) / (stop - start)
+    return complex(amplitude / np.sinc(frequency * smoothing))
+
+
+def tone_transfer(time, output, source, frequency, start, stop, smoothing):
+    """Output over source at frequency, both read by tone over the same window."""
+    drive = tone(time, source, frequency, start, stop, smoothing)
+    if abs(drive) == 0:
+        raise ModelError("the injected source is silent")
+    return tone(time, output, frequency, start, stop, smoothing) / drive
+
+
+# ------------------------------------------------------------------------------
 # Conversion gain
 # ------------------------------------------------------------------------------
 
@@ -88,6 +136,38 @@ def shares(source_signal, source_total, added):
     parts = {"antenna_other_bands": (source_total - source_signal) / source_signal}
     parts.update({name: value / source_signal for name, value in added.items()})
     return parts
+
+
+def frozen_noise(densities, flicker, white):
+    """White and low-frequency parts of one source's IF density over the frozen phases.
+
+    Noise that is white over the LO harmonics' bands folds from all of them, so
+    its phases average in power. Low-frequency noise lands at the IF only
+    through the mean of its transfer over the period, whose sign holds at every
+    phase, so its root densities average instead.
+    """
+    densities, flicker = np.asarray(densities, dtype=float), np.asarray(flicker, dtype=float)
+    if white:
+        return float(np.mean(densities - flicker)), float(np.mean(np.sqrt(flicker)) ** 2)
+    return 0.0, float(np.mean(np.sqrt(densities)) ** 2)
+
+
+def frozen_transfer(transfers):
+    """Transfer of a low-frequency voltage over the frozen phases, averaged as its root density is."""
+    transfers = np.asarray(transfers)
+    if transfers.size == 0 or not np.isfinite(transfers).all():
+        raise ModelError("the frozen phases hold no transfer")
+    return float(np.mean(np.abs(transfers)))
+
+
+def injected_noise(parts, at_gate, ratio):
+    """IF density of each source from its white and low-frequency parts.
+
+    The low-frequency part of a source at a switch gate is scaled by the
+    square of ratio, the injected transfer over the frozen one. at_gate tells
+    such a source by its name.
+    """
+    return {name: white + low * (ratio ** 2 if at_gate(name) else 1.0) for name, (white, low) in parts.items()}
 
 
 # ------------------------------------------------------------------------------

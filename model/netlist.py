@@ -10,8 +10,12 @@ from model.errors import ModelError
 POLY_SHEET_OHM = 48.2
 
 # Gate contacts as drawn: M1's fingers are joined by poly bars at both ends,
-# the other devices' generators contact each finger at one end.
-GATE_ENDS = {"m1": 2, "m2": 1, "m3": 1, "switch_p": 1, "switch_n": 1}
+# the switches' fingers are contacted at both ends, and the generators of M2
+# and M3 contact each finger at one end.
+GATE_ENDS = {"m1": 2, "m2": 1, "m3": 1, "switch_p": 2, "switch_n": 2}
+
+# the switch whose gate takes the injected tone
+INJECTED = "switch_p"
 
 
 class Device:
@@ -81,6 +85,10 @@ class Netlist:
             raise ModelError(f"the netlist holds no whole subcircuit {cell}")
         start, stop = self.bodies[cell]
         return [(index, self.lines[index]) for index in range(start + 1, stop)]
+
+    def ports(self, cell):
+        self.body(cell)
+        return [word for word in self.lines[self.bodies[cell][0]].split()[2:] if "=" not in word]
 
     def devices(self, cell):
         return [(index, Device(line)) for index, line in self.body(cell)
@@ -154,20 +162,118 @@ def drain_side(device, nets):
 
 
 # ------------------------------------------------------------------------------
+# LO buffer and tank
+# ------------------------------------------------------------------------------
+
+def second_stage(netlist):
+    """The LO buffer's device under each of lo_p and lo_n, below its cascode, and its net there.
+
+    A device on the port with its gate at vdd is taken for a cascode and
+    followed down to the device under it.
+    """
+    devices = netlist.devices("lo_buffer")
+    found = {}
+    for port in ("lo_p", "lo_n"):
+        net, passed = port, set()
+        while True:
+            reaching = [(index, device) for index, device in devices
+                        if net in device.channel and device.name not in passed]
+            if len(reaching) != 1:
+                raise ModelError(f"the LO buffer holds {len(reaching)} devices on {net} under {port}, not one")
+            index, device = reaching[0]
+            if device.gate != "vdd":
+                break
+            passed.add(device.name)
+            net = device.channel[1] if device.channel[0] == net else device.channel[0]
+        if not passed:
+            raise ModelError(f"the LO buffer has no cascode on {port}")
+        found[port] = (index, device, net)
+    return found
+
+
+def stage_currents(text):
+    """Channel-current vectors of the second stage's devices under lo_p and lo_n.
+
+    The kit wraps each MOSFET in a subcircuit whose device is named after it,
+    and its id is the channel current alone, without the charging currents
+    that a probe in a lead would also carry in a transient.
+    """
+    stage = second_stage(Netlist(text))
+    return [f"@m.xdut.xlo.{device.name.lower()}.m{device.model.lower()}[id]"
+            for _, device, _ in (stage["lo_p"], stage["lo_n"])]
+
+
+def instance_nets(line):
+    """Terminal nets and subcircuit name of an X line."""
+    words = [word for word in line.split("$")[0].split() if "=" not in word]
+    return words[1:-1], words[-1].lower()
+
+
+def tank_coils(text, top):
+    """The coil instances of rx_top from vdd to the LO buffer's lo_p and lo_n,
+    as {port: (coil, index of the port's terminal, top's net there)}."""
+    cells, level = Netlist(text), Netlist(top)
+    ports = cells.ports("lo_buffer")
+    buffers = [instance_nets(line)[0] for _, line in level.body("rx_top")
+               if line[:1].lower() == "x" and instance_nets(line)[1] == "lo_buffer"]
+    if len(buffers) != 1 or len(buffers[0]) != len(ports):
+        raise ModelError("rx_top does not hold one whole LO buffer")
+    nets = dict(zip(ports, buffers[0]))
+
+    found = {}
+    for _, line in level.body("rx_top"):
+        if line[:1].lower() != "x":
+            continue
+        terminals, cell = instance_nets(line)
+        if not cell.startswith("coil") or nets["vdd"] not in terminals:
+            continue
+        for port in ("lo_p", "lo_n"):
+            if nets[port] in terminals:
+                if port in found:
+                    raise ModelError(f"rx_top holds more than one coil from vdd to {port}")
+                found[port] = (line.split()[0].lower(), terminals.index(nets[port]), nets[port])
+    if sorted(found) != ["lo_n", "lo_p"]:
+        raise ModelError("rx_top holds no tank coil from vdd to each of lo_p and lo_n")
+    return found
+
+
+def held_top(text, top):
+    """rx_top with a DC source {hold_PORT} in series with the tank coil at each
+    of lo_p and lo_n, so that a DC operating point can put each switch gate
+    where one LO phase has it.
+
+    The sources sit at the coils' port ends, where a centre-tapped coil can be
+    held on each side as well.
+    """
+    level = Netlist(top)
+    coils = tank_coils(text, top)
+    for port, (name, terminal, net) in coils.items():
+        for index, line in level.body("rx_top"):
+            words = level.replaced.get(index, line).split()
+            if words and words[0].lower() == name:
+                words[1 + terminal] = f"hold_{port}"
+                level.replace(index, " ".join(words))
+        level.add("rx_top", f"Vhold_{port} {net} hold_{port} dc {{hold_{port}}}")
+    return level.text()
+
+
+# ------------------------------------------------------------------------------
 # Probed copies
 # ------------------------------------------------------------------------------
 
-def probed(text, gate_resistors=False, test_currents=False, lo_holds=False):
+def probed(text, gate_resistors=False, test_currents=False, lo_holds=False, injection=False):
     """A copy of the cells with current probes on M3 and the switches.
 
     Each probe is a 0 V source in the device's lead with a 1 ohm transresistance
     copy of its current on a node of its own (m3_sense, switch_p_sense,
     switch_n_sense), so that .noise can take a current as its output. Gate
     resistors put each RF device's gate resistance in its gate lead. Test
-    currents are AC sources across M1's and M3's channels. LO holds fix the
-    DC across every series capacitor of the LO buffer through 1 H, which is open
-    at the IF and at RF, so that a DC operating point can stand for one LO
-    phase.
+    currents are AC sources across M1's and M3's channels. LO holds fix the DC
+    across every series capacitor of the LO buffer but the tank's through 1 H,
+    which is open at the IF and at RF, so that a DC operating point can stand
+    for one LO phase.
+    Injection puts a source in series with one switch's gate, of {inject_emf}
+    at {inject_freq}, with a copy of its voltage on inject_sense.
     """
     netlist = Netlist(text)
     roles = core_roles(netlist)
@@ -183,11 +289,18 @@ def probed(text, gate_resistors=False, test_currents=False, lo_holds=False):
                     f"Vprobe_{role} {net} {lead} 0",
                     f"Hsense_{role} {role}_sense 0 Vprobe_{role} 1")
 
+    if injection:
+        index, device = roles[INJECTED]
+        lines[index] = gate_rewired(Device(lines.get(index, device.line)), f"inject_{INJECTED}")
+        netlist.add("rx_core", f"Vinject_{INJECTED} inject_{INJECTED} {device.gate} dc 0 ac 0 "
+                               f"sin(0 {{inject_emf}} {{inject_freq}})",
+                    f"Esense_inject inject_sense 0 inject_{INJECTED} {device.gate} 1")
+
     if gate_resistors:
         for role, (index, device) in roles.items():
             line = lines.get(index, device.line)
             lines[index] = gate_rewired(Device(line), f"{role}_gate")
-            netlist.add("rx_core", f"Rgate_{role} {device.gate} {role}_gate "
+            netlist.add("rx_core", f"Rgate_{role} {Device(line).gate} {role}_gate "
                                    f"{device.gate_resistance(GATE_ENDS[role]):.4g}")
 
     if test_currents:
@@ -204,11 +317,10 @@ def probed(text, gate_resistors=False, test_currents=False, lo_holds=False):
     if lo_holds:
         for _, line in netlist.elements("lo_buffer", r"cap_mim"):
             name, top, bottom = line.split()[:3]
-            if not {top, bottom} & {"vdd", "vss", "0"}:
+            if not {top, bottom} & {"vdd", "vss", "0"} and not {top, bottom} <= {"lo_p", "lo_n"}:
                 held[name.lower()] = (top, bottom)
-        ports = sorted(net for pair in held.values() for net in pair if net in ("lo_in", "lo_p", "lo_n"))
-        if ports != ["lo_in", "lo_n", "lo_p"]:
-            raise ModelError("the LO buffer does not hold one coupling capacitor on each of lo_in, lo_p and lo_n")
+        if not any("lo_in" in pair for pair in held.values()):
+            raise ModelError("the LO buffer holds no coupling capacitor on lo_in")
         for name, (top, bottom) in held.items():
             netlist.add("lo_buffer",
                         f"Lhold_{name} {top} hold_{name} 1",
@@ -234,14 +346,16 @@ def element_names(netlist, cell, nets):
     return names
 
 
-def if_sources(text):
-    """Noise-entry prefixes of the sources read from the frozen-LO runs.
+def if_sources(text, top):
+    """Noise-entry prefixes of the sources read from the frozen-LO runs, by their path.
 
-    All of them act behind M3: the switching pair with its gate resistances,
-    the loads, the IF bench load and the whole LO buffer. The second set is
-    the part of them whose thermal noise is white over the LO harmonics'
-    bands, so that its quasi-static output averages in power; the rest reach
-    the IF only as low-frequency noise at the switch gates.
+    behind holds all of them, which act behind M3: the switching pair with its
+    gate resistances, the loads, the IF bench load, the whole LO buffer and the
+    tank coils. white is the part whose thermal noise is white over the LO
+    harmonics' bands, so that its quasi-static output averages in power; the
+    rest reach the IF only as low-frequency noise at the switch gates. gates
+    holds the sources that act as a voltage at a switch gate, whose
+    low-frequency part takes the injected transfer.
     """
     netlist = Netlist(text)
     roles = core_roles(netlist)
@@ -249,21 +363,17 @@ def if_sources(text):
     loads = [f"r.xdut.xcore.{name}." for name in element_names(netlist, "rx_core", ["if_p", "if_n"])
              if not name.startswith("xm")]
     gates = ["r.xdut.xcore.rgate_switch_p", "r.xdut.xcore.rgate_switch_n"]
+    coils = sorted({f"r.xdut.{name}." for name, _, _ in tank_coils(text, top).values()})
 
-    outputs = []
-    for _, line in netlist.elements("lo_buffer", r"\bsky130_fd_pr__cap_mim_m3_1\b"):
-        top, bottom = line.split()[1:3]
-        for port, other in ((top, bottom), (bottom, top)):
-            if port in ("lo_p", "lo_n"):
-                outputs.append(other)
-    if len(outputs) != 2:
-        raise ModelError("the LO buffer does not hold one coupling capacitor on each of lo_p and lo_n")
-    drivers = [name for name in element_names(netlist, "lo_buffer", outputs)]
+    # the second stage and its cascodes drive the tank at every harmonic
+    stage = [net for _, _, net in second_stage(netlist).values()]
+    drivers = element_names(netlist, "lo_buffer", ["lo_p", "lo_n", *stage])
     buffer = [f"{kind}.xdut.xlo.{name}." for name in drivers for kind in ("m", "r")]
 
-    every = switches + loads + gates + ["rif", "m.xdut.xlo.", "r.xdut.xlo."]
-    white = switches + loads + gates + ["rif"] + buffer
-    return every, white
+    return {"behind": switches + loads + gates + coils + ["rif", "m.xdut.xlo.", "r.xdut.xlo."],
+            "white": switches + loads + gates + ["rif"] + buffer,
+            "gates": switches + gates + coils + ["m.xdut.xlo.", "r.xdut.xlo."],
+            "coils": coils}
 
 
 def matches(name, prefixes):
