@@ -164,6 +164,90 @@ def test_folding_weights():
 
 
 # ------------------------------------------------------------------------------
+# Injected tone at a switch gate
+# ------------------------------------------------------------------------------
+
+F_LO, F_TONE = 2.449e9, 3e6
+WINDOW = (100e-9, 100e-9 + 1 / F_TONE)
+
+
+def injection_run(grid, transfer):
+    """A tone of 1 mV at 3 MHz and an IF that carries it through transfer in the
+    window, over a DC offset and the LO's feedthrough. Before the window the IF
+    carries twice the tone and a settling step, which a read over the wrong
+    edges would see."""
+    time = grid(0.0, WINDOW[1] + 2e-9)
+    tone = 1e-3 * np.exp(2j * math.pi * F_TONE * time)
+    settled = np.where(time < WINDOW[0], 2.0, 1.0) * transfer
+    if_diff = (np.real(-1j * tone * settled) + 0.5e-3 + 0.08 * np.cos(2 * math.pi * F_LO * time + 0.3)
+               + 0.02 * np.cos(4 * math.pi * F_LO * time) + 0.05 * np.exp(-time / 5e-9))
+    return time, {"if_diff": if_diff, "inject": 1e-3 * np.sin(2 * math.pi * F_TONE * time)}
+
+
+@pytest.mark.parametrize("transfer", [-0.27 + 0.01j, 0.27 - 0.01j, 0.09 * np.exp(1j)])
+def test_injection_reader_recovers_the_transfer(transfer, wrdata, uneven_grid):
+    path = wrdata("injection.txt", *injection_run(uneven_grid, transfer))
+    found = characterise.read_injection(path, *WINDOW)
+    assert abs(found - transfer) < 0.005 * abs(transfer)
+
+
+def test_injection_window_of_a_part_period_fails(wrdata, uneven_grid):
+    path = wrdata("injection.txt", *injection_run(uneven_grid, -0.27))
+    with pytest.raises(ModelError):
+        characterise.read_injection(path, WINDOW[0], WINDOW[0] + 0.8 / F_TONE)
+
+
+def garbled(kind, time, columns):
+    if kind == "short":
+        keep = time < WINDOW[1] - 50e-9
+        return time[keep], {name: column[keep] for name, column in columns.items()}
+    if kind == "no_source":
+        return time, {"if_diff": columns["if_diff"]}
+    if kind == "silent_source":
+        return time, {**columns, "inject": 0 * columns["inject"]}
+    columns["if_diff"][len(time) // 2] = math.nan
+    return time, columns
+
+
+@pytest.mark.parametrize("kind", ["short", "no_source", "silent_source", "not_a_number"])
+def test_garbled_injection_fails(kind, wrdata, uneven_grid):
+    path = wrdata("injection.txt", *garbled(kind, *injection_run(uneven_grid, -0.27)))
+    with pytest.raises(ModelError):
+        characterise.read_injection(path, *WINDOW)
+
+
+def test_missing_injection_fails(tmp_path):
+    with pytest.raises(ModelError):
+        characterise.read_injection(tmp_path / "injection.txt", *WINDOW)
+
+
+# ------------------------------------------------------------------------------
+# Low-frequency noise at the switch gates
+# ------------------------------------------------------------------------------
+
+# four phases of a switch with white and flicker parts, and a load that is white
+SOURCES = {"switch": {"density": [5e-18, 8e-18, 13e-18, 20e-18], "flicker": [1e-18, 4e-18, 9e-18, 16e-18]},
+           "load":   {"density": [2e-18, 3e-18, 2e-18, 1e-18], "flicker": [0.0] * 4}}
+
+
+def test_frozen_transfer_averages_like_root_density():
+    assert equations.frozen_transfer([-0.1, -0.3 + 0j, 0j, 0.2j]) == pytest.approx(0.15)
+    assert equations.frozen_noise([1e-18, 4e-18, 9e-18, 16e-18], [0.0] * 4, False) == pytest.approx((0.0, 6.25e-18))
+
+
+@pytest.mark.parametrize("order", [("switch", "load"), ("load", "switch")])
+def test_injected_transfer_scales_only_the_gate_source(order):
+    """A ratio of 2 quadruples the switch's flicker part (6.25 to 25) and leaves
+    its white part (4) and the load (2) as they are."""
+    parts = {name: equations.frozen_noise(SOURCES[name]["density"], SOURCES[name]["flicker"], True)
+             for name in order}
+    found = equations.injected_noise(parts, lambda name: name == "switch", 0.3 / equations.frozen_transfer([0.1, 0.2]))
+    assert list(found) == list(order)
+    assert found["switch"] == pytest.approx(29e-18)
+    assert found["load"] == pytest.approx(2e-18)
+
+
+# ------------------------------------------------------------------------------
 # Noise referred to 290 K: a matched 6 dB pad at 105 C
 # ------------------------------------------------------------------------------
 
