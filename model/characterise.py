@@ -103,6 +103,7 @@ class Corner:
         held = netlist.held_top(text, top)
         self.if_sources = netlist.if_sources(text, top)
         self.currents = netlist.stage_currents(text)
+        self.gate_nodes = netlist.gate_nodes(text, top)
         self.netlists = {}
         for name, body in (("plain", plain), ("noisy", noisy), ("frozen", frozen), ("injected", injected)):
             path = self.folder / f"cells_{name}.spice"
@@ -155,7 +156,7 @@ class Corner:
         self.rf_density, self.rf_flicker = {}, {}
         for label, _ in decks.band_frequencies():
             entries, flicker = noise_entries(self.need(blocks, label))
-            self.rf_density[label] = {name: value ** 2 for name, value in entries.items()}
+            self.rf_density[label] = {name: root ** 2 for name, root in entries.items()}
             self.rf_flicker[label] = flicker
 
     # --------------------------------------------------------------------------
@@ -163,9 +164,9 @@ class Corner:
     # --------------------------------------------------------------------------
 
     def lo_alone(self):
-        self.run("lo_alone", decks.lo_body(self.holds, self.currents), self.netlists["plain"])
+        self.run("lo_alone", decks.lo_body(self.holds, self.currents, self.gate_nodes), self.netlists["plain"])
         nets = sorted({decks.lo_buffer_node(net) for pair in self.holds.values() for net in pair})
-        gates = [f"v({decks.NODES[port]})" for port in ("lo_p", "lo_n")]
+        gates = [f"v({node})" for node in self.gate_nodes.values()]
         columns = [f"v({net})" for net in nets] + gates + self.currents + ["v(vdd)", "v(if_p)", "v(if_n)"]
         time, wave = read_table(self.folder / "lo_alone.txt", columns)
 
@@ -187,7 +188,7 @@ class Corner:
         self.hold_values["hold_if_p"] = mean("v(if_p)")
         self.hold_values["hold_if_n"] = mean("v(if_n)")
         self.supply = mean("v(vdd)")
-        self.gate = {port: folded_period(f"v({decks.NODES[port]})") for port in ("lo_p", "lo_n")}
+        self.gate = {port: folded_period(f"v({node})") for port, node in self.gate_nodes.items()}
         self.gate_diff = self.gate["lo_p"] - self.gate["lo_n"]
         self.split_target = stage_split(*(folded_period(current) for current in self.currents))
         self.if_offset = mean("v(if_p)") - mean("v(if_n)")
@@ -223,38 +224,38 @@ class Corner:
         # buffer's current at that phase, and the split moves with the gates'
         # voltage on the cascodes, so the holds and the levels take one
         # corrective step from the operating points.
-        log = self.run("holds", decks.phases_body(self.temp, hold_values, self.top, self.currents, levels, holds,
-                                                  operating_points_only=True), self.netlists["frozen"])
+        log = self.run("holds", decks.phases_body(self.temp, hold_values, self.top, self.currents, self.gate_nodes,
+                                                  levels, holds, operating_points_only=True), self.netlists["frozen"])
         blocks = ngspice.tagged(log, "phase")
         for index, values in enumerate(holds):
             point = self.need(blocks, str(index))
             for port in self.gate:
-                values[f"v.xdut.vhold_{port}"] += self.gate[port][index] - value(point, f"v({decks.NODES[port]})")
+                values[f"v.xdut.vhold_{port}"] += self.gate[port][index] - value(point, f"v({self.gate_nodes[port]})")
             got = stage_split(value(point, "stage_p"), value(point, "stage_n"))
             slope = np.interp(levels[index], level, slopes)
             if reached[index] and abs(slope) > 0.1:
                 levels[index] = np.clip(levels[index] + (self.split_target[index] - got) / slope, low, high)
 
-        log = self.run("phases", decks.phases_body(self.temp, hold_values, self.top, self.currents, levels, holds),
-                       self.netlists["frozen"])
+        log = self.run("phases", decks.phases_body(self.temp, hold_values, self.top, self.currents, self.gate_nodes,
+                                                   levels, holds), self.netlists["frozen"])
         blocks = ngspice.tagged(log, "phase")
         if sorted(map(int, blocks)) != list(range(PHASES)):
             raise ModelError(f"the frozen run printed {len(blocks)} of {PHASES} phases")
 
-        n = decks.NODES
+        gates = [f"v({self.gate_nodes[port]})" for port in ("lo_p", "lo_n")]
         self.split = {0: [], **{k: [] for k in range(1, 8)}}
         self.if_density, self.if_flicker, self.frozen_transfer = [], [], []
         frozen_diff, frozen_split = [], []
         for index in range(PHASES):
             values = blocks[str(index)]
-            frozen_diff.append(value(values, f"v({n['lo_p']})") - value(values, f"v({n['lo_n']})"))
+            frozen_diff.append(value(values, gates[0]) - value(values, gates[1]))
             frozen_split.append(stage_split(value(values, "stage_p"), value(values, "stage_n")))
             self.split[0].append(complex_of(values, "split_0_z"))
             for k in range(1, 8):
                 self.split[k].append(complex(value(values, f"split_{k}_re"), value(values, f"split_{k}_im")))
             self.frozen_transfer.append(complex_of(values, "inject_z"))
             entries, flicker = noise_entries(values)
-            self.if_density.append({name: value ** 2 for name, value in entries.items()})
+            self.if_density.append({name: root ** 2 for name, root in entries.items()})
             self.if_flicker.append(flicker)
         self.phase_error = float(np.max(np.abs(np.array(frozen_diff) - self.gate_diff)))
         self.split_error = float(np.max(np.abs(np.array(frozen_split) - self.split_target)[reached], initial=0.0))

@@ -28,7 +28,6 @@ NODES = {
     "g3": "xdut.xcore.xgm_g3", "s3": "xdut.s3", "tail": "xdut.xcore.tail",
     "m3_drain": "xdut.xcore.m3_drain", "m3_sense": "xdut.xcore.m3_sense",
     "switch_p_sense": "xdut.xcore.switch_p_sense", "switch_n_sense": "xdut.xcore.switch_n_sense",
-    "lo_p": "xdut.lo_p", "lo_n": "xdut.lo_n",
 }
 
 TOP_FILE = ROOT / "spice" / "rx_top.spice"
@@ -161,12 +160,11 @@ LO_SETTLE = 60e-9
 LO_PERIODS = 8
 
 
-def lo_body(holds, currents):
+def lo_body(holds, currents, gates):
     nets = sorted({lo_buffer_node(net) for pair in holds.values() for net in pair})
     stop = LO_SETTLE
     start = stop - (LO_PERIODS + 1) / F_LO
-    saved = " ".join([*(f"v({net})" for net in [*nets, NODES["lo_p"], NODES["lo_n"], "vdd", "if_p", "if_n"]),
-                      *currents])
+    saved = " ".join([*(f"v({net})" for net in [*nets, *gates.values(), "vdd", "if_p", "if_n"]), *currents])
     return f"""
 .param rf_emf=0 lo_emf={LO_EMF} test_emf=0 loop_level=0 mon_level=0 iref_ptat=1
 {bench_text('ports.inc')}
@@ -253,7 +251,7 @@ wrdata transfer.txt {' '.join(currents)}
 SWITCH_SWEEP = 1.2e-3
 
 
-def phases_body(temp, hold_values, top, currents, levels, holds, harmonics=7, operating_points_only=False):
+def phases_body(temp, hold_values, top, currents, gates, levels, holds, harmonics=7, operating_points_only=False):
     n = NODES
     split = f"(v({n['switch_p_sense']}) - v({n['switch_n_sense']})) / v({n['m3_sense']})"
     inject = f"@v.xdut.xcore.vinject_{INJECTED}[acmag]"
@@ -262,7 +260,7 @@ def phases_body(temp, hold_values, top, currents, levels, holds, harmonics=7, op
     for index, level in enumerate(levels):
         lines += [f"alter @vlo[dc]={level:.9g}"]
         lines += [f"alter @{source}[dc]={value:.9g}" for source, value in holds[index].items()]
-        lines += ["op", f"echo phase {index}", f"print v({n['lo_p']}) v({n['lo_n']})",
+        lines += ["op", f"echo phase {index}", f"print v({gates['lo_p']}) v({gates['lo_n']})",
                   f"let stage_p = {currents[0]}", f"let stage_n = {currents[1]}", "print stage_p stage_n"]
         if operating_points_only:
             continue

@@ -237,6 +237,18 @@ def tank_coils(text, top):
     return found
 
 
+def gate_nodes(text, top):
+    """The switch gates' nodes under rx_top's instance, by the core's LO ports lo_p and lo_n."""
+    cells, level = Netlist(text), Netlist(top)
+    ports = cells.ports("rx_core")
+    cores = [instance_nets(line)[0] for _, line in level.body("rx_top")
+             if line[:1].lower() == "x" and instance_nets(line)[1] == "rx_core"]
+    if len(cores) != 1 or len(cores[0]) != len(ports):
+        raise ModelError("rx_top does not hold one whole rx_core")
+    nets = dict(zip(ports, cores[0]))
+    return {port: f"xdut.{nets[port]}" for port in ("lo_p", "lo_n")}
+
+
 def held_top(text, top):
     """rx_top with a DC source {hold_PORT} in series with the tank coil at each
     of lo_p and lo_n, so that a DC operating point can put each switch gate
