@@ -111,7 +111,9 @@ def group(name, corner):
         if name.startswith(prefix):
             return role
     if name.startswith("r.xdut.xcore.rgate_"):
-        return "gate_resistance_" + name.split("rgate_")[1].split("_")[0].replace("switch", "switches")
+        return "gate_resistance_" + name.split("rgate_")[1].split("_")[0]
+    if name in corner.switch_gate_resistors:
+        return "gate_resistance_switches"
     if netlist.matches(name, sources["coils"]):
         return "coil_llo"
     for prefix, label in (("m.xdut.xlo.", "lo_buffer"), ("r.xdut.xlo.", "lo_buffer"), ("rif", "if_bench_load"),

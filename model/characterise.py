@@ -104,6 +104,7 @@ class Corner:
         self.if_sources = netlist.if_sources(text, top)
         self.currents = netlist.stage_currents(text)
         self.gate_nodes = netlist.gate_nodes(text, top)
+        self.switch_gate_resistors = netlist.switch_gate_resistors(text, top)
         self.netlists = {}
         for name, body in (("plain", plain), ("noisy", noisy), ("frozen", frozen), ("injected", injected)):
             path = self.folder / f"cells_{name}.spice"

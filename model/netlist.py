@@ -10,9 +10,10 @@ from model.errors import ModelError
 POLY_SHEET_OHM = 48.2
 
 # Gate contacts as drawn: M1's fingers are joined by poly bars at both ends,
-# the switches' fingers are contacted at both ends, and the generators of M2
-# and M3 contact each finger at one end.
-GATE_ENDS = {"m1": 2, "m2": 1, "m3": 1, "switch_p": 2, "switch_n": 2}
+# and the generators of M2 and M3 contact each finger at one end. The
+# switches' gate resistance stands in rx_top, in series with the core's LO
+# ports, so the model adds none for them.
+GATE_ENDS = {"m1": 2, "m2": 1, "m3": 1}
 
 # the switch whose gate takes the injected tone
 INJECTED = "switch_p"
@@ -249,6 +250,25 @@ def gate_nodes(text, top):
     return {port: f"xdut.{nets[port]}" for port in ("lo_p", "lo_n")}
 
 
+def switch_gate_resistors(text, top):
+    """Noise-entry names of rx_top's resistors from the tank to the core's LO ports."""
+    cells, level = Netlist(text), Netlist(top)
+    ports = cells.ports("rx_core")
+    cores = [instance_nets(line)[0] for _, line in level.body("rx_top")
+             if line[:1].lower() == "x" and instance_nets(line)[1] == "rx_core"]
+    if len(cores) != 1 or len(cores[0]) != len(ports):
+        raise ModelError("rx_top does not hold one whole rx_core")
+    nets = dict(zip(ports, cores[0]))
+    found = []
+    for port in ("lo_p", "lo_n"):
+        names = [line.split()[0].lower() for _, line in level.body("rx_top")
+                 if line[:1].lower() == "r" and nets[port] in line.split()[1:3]]
+        if len(names) != 1:
+            raise ModelError(f"rx_top holds {len(names)} gate resistors on the core's {port}, not one")
+        found.append(f"r.xdut.{names[0]}")
+    return found
+
+
 def held_top(text, top):
     """rx_top with a DC source {hold_PORT} in series with the tank coil at each
     of lo_p and lo_n, so that a DC operating point can put each switch gate
@@ -310,6 +330,8 @@ def probed(text, gate_resistors=False, test_currents=False, lo_holds=False, inje
 
     if gate_resistors:
         for role, (index, device) in roles.items():
+            if role not in GATE_ENDS:
+                continue
             line = lines.get(index, device.line)
             lines[index] = gate_rewired(Device(line), f"{role}_gate")
             netlist.add("rx_core", f"Rgate_{role} {Device(line).gate} {role}_gate "
@@ -374,7 +396,7 @@ def if_sources(text, top):
     switches = [f"m.xdut.xcore.{roles[role][1].name.lower()}." for role in ("switch_p", "switch_n")]
     loads = [f"r.xdut.xcore.{name}." for name in element_names(netlist, "rx_core", ["if_p", "if_n"])
              if not name.startswith("xm")]
-    gates = ["r.xdut.xcore.rgate_switch_p", "r.xdut.xcore.rgate_switch_n"]
+    gates = switch_gate_resistors(text, top)
     coils = sorted({f"r.xdut.{name}." for name, _, _ in tank_coils(text, top).values()})
 
     # the second stage and its cascodes drive the tank at every harmonic

@@ -19,9 +19,8 @@ XLlo   lo_p   lo_n  vdd   coil_tap  ind={ind_llo}  k={k_llo}
 
 * switch gate poly, 24 fingers of 4 um by 0.6 um contacted at both ends
 * Neither the kit's models (rgatemod 0) nor the capacitance-only extraction
-* hold it, and it loads the LO tank, so it stands here. Its noise is left to
-* the model, which adds each RF device's gate resistance itself.
-Rgp    lo_p   lo_gp  1.12  noisy=0
-Rgn    lo_n   lo_gn  1.12  noisy=0
+* hold it, and it loads the LO tank, so it stands here, noise and all.
+Rgp    lo_p   lo_gp  1.12
+Rgn    lo_n   lo_gn  1.12
 
 .ends rx_top
