@@ -86,12 +86,46 @@ proc mixer_ring_metal {side position a b} {
     }
 }
 
-proc mixer_port {net x0 y0 x1 y1} {
+# Centres of 1.2 um landings at least 1.6 um apart from d0 out to d1, kept
+# 0.35 um clear of the metal 3 columns given as {a b} pairs
+proc mixer_landings {d0 d1 columns} {
+    set centres {}
+    set last -1e9
+    for {set c [expr {$d0 + 0.6}]} {$c <= $d1 - 0.6} {set c [expr {$c + 0.05}]} {
+        if {$c - $last < 1.6} {
+            continue
+        }
+        set clear 1
+        foreach column $columns {
+            lassign $column a b
+            if {$c + 0.95 > $a && $c - 0.95 < $b} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            lappend centres $c
+            set last $c
+        }
+    }
+    return $centres
+}
+
+# Metal 1 to metal 4 through landings on metal 2 and 3
+proc mixer_stack {x0 y0 x1 y1} {
     mixer_paint m2 $x0 $y0 $x1 $y1
+    mixer_paint m3 $x0 $y0 $x1 $y1
+    mixer_paint via1 [expr {$x0 + 0.06}] [expr {$y0 + 0.06}] [expr {$x1 - 0.06}] [expr {$y1 - 0.06}]
+    mixer_paint via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+    mixer_paint via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+}
+
+proc mixer_port {net x0 y0 x1 y1 {layer met2}} {
+    mixer_paint $layer $x0 $y0 $x1 $y1
     mixer_box $x0 $y0 $x1 $y1
-    label $net c metal2
+    label $net c $layer
     port make
-    set pad [list met2]
+    set pad [list $layer]
     foreach value [list $x0 $y0 $x1 $y1] {
         lappend pad [expr {[mixer_snap $value] + 0.0}]
     }
@@ -112,12 +146,21 @@ proc draw_mixer {} {
     set gm_y       9.2
     set rg_x      66.0
     set rg_y       4.6
-    set sw_y      16.7
-    set ring_h     3.72
-    set load_y    25.6
-    set filter_y  44.3
-    set north     58.1
+    set sw_y      24.4
+    set ring_x    15.3
+    set ring_h    11.1
+    set load_y    40.9
+    set filter_y  59.6
+    set north     73.4
     set spine     50.4
+
+    # switching pair: two rows of 24 fingers 0.6 um long at a pitch of
+    # 0.89 um, north and south of sw_y, 1.6 um apart between their gate tracks
+    set row_nf    24
+    set pitch     0.89
+    set track_w   2.6
+    set row_y     [expr {2.16 + $track_w + 0.8}]
+    set dummy_x   11.72
 
     # ---------------------------------------------------------------------------
     # Devices
@@ -127,11 +170,11 @@ proc draw_mixer {} {
     set cf_unit [mixer_generate sky130::sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
     set rg_cell [mixer_generate sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 24]
     set m3_cell [mixer_generate sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 50 guard 1]
-    set sw_cell [mixer_generate sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.3 nf 16 guard 0]
-    set dm_cell [mixer_generate sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.3 nf 1 guard 0]
+    set sw_cell [mixer_generate sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.6 nf $row_nf guard 0]
+    set dm_cell [mixer_generate sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.6 nf 1 guard 0]
     set rl_cell [mixer_generate sky130::sky130_fd_pr__res_high_po_2p85 w 2.85 l 4 nx 10]
 
-    # Offsets into these cells below (finger pitch 0.48 um in M3 and 0.59 um in
+    # Offsets into these cells below (finger pitch 0.48 um in M3 and 0.89 um in
     # the switches, gate pads, tap rings, resistor heads) are the ones the kit's
     # generators draw for these sizes.
 
@@ -144,9 +187,11 @@ proc draw_mixer {} {
 
     mixer_place $rg_cell xrg  $rg_x $rg_y 90
     mixer_place $m3_cell xm3  $gm_x $gm_y
-    mixer_place $sw_cell xsw  $axis $sw_y
-    mixer_place $dm_cell xdw  [expr {$axis - 5.6}] $sw_y
-    mixer_place $dm_cell xde  [expr {$axis + 5.6}] $sw_y
+    foreach {row y} [list n [expr {$sw_y + $row_y}] s [expr {$sw_y - $row_y}]] {
+        mixer_place $sw_cell xsw$row $axis $y
+        mixer_place $dm_cell xdw$row [expr {$axis - $dummy_x}] $y
+        mixer_place $dm_cell xde$row [expr {$axis + $dummy_x}] $y
+    }
     mixer_place $rl_cell xrl  $axis $load_y
 
     mixer_place $cf_unit xcf1 [expr {$axis - 12.93}] $filter_y 0
@@ -178,18 +223,18 @@ proc draw_mixer {} {
     mixer_paint m1 [expr {$gm_x + 12.1}] [expr {$gm_y + 2.85}] [expr {$gm_x + 12.685}] [expr {$gm_y + 3.4}]
     mixer_paint m1 52.0 [expr {$rg_y + 0.625}] [expr {$gm_x + 12.1}] [expr {$gm_y - 3.17}]
 
-    # switch ring, open on the east where the LO bars leave. It stands 0.5 um
-    # off the LO bars to keep their coupling to vss low.
-    set ring_w [expr {$axis - 6.57}]
-    set ring_e [expr {$axis + 6.57}]
+    # switch ring; the LO ports leave over it on metal 2 and 4
+    set ring_w [expr {$axis - $ring_x}]
+    set ring_e [expr {$axis + $ring_x}]
     set ring_s [expr {$sw_y - $ring_h}]
     set ring_n [expr {$sw_y + $ring_h}]
     mixer_tap_ring $ring_w $ring_s $ring_e $ring_n
     mixer_ring_metal x $ring_s [expr {$ring_w + 0.3}] [expr {$ring_e - 0.3}]
     mixer_ring_metal x [expr {$ring_n - 0.17}] [expr {$ring_w + 0.3}] [expr {$ring_e - 0.3}]
     mixer_ring_metal y $ring_w [expr {$ring_s + 0.5}] [expr {$ring_n - 0.5}]
-    mixer_ring_metal y [expr {$ring_e - 0.17}] [expr {$sw_y - 2.14}] [expr {$sw_y + 2.14}]
+    mixer_ring_metal y [expr {$ring_e - 0.17}] [expr {$ring_s + 0.5}] [expr {$ring_n - 0.5}]
     mixer_paint m1 [expr {$ring_w - 0.03}] [expr {$ring_s - 0.03}] [expr {$ring_w + 0.3}] [expr {$ring_n + 0.03}]
+    mixer_paint m1 [expr {$ring_e - 0.3}] [expr {$ring_s - 0.03}] [expr {$ring_e + 0.03}] [expr {$ring_n + 0.03}]
     mixer_paint m1 [expr {$axis - 6.5}] [expr {$gm_y + 3.17}] [expr {$axis + 6.5}] [expr {$ring_s + 0.2}]
 
     # load ring
@@ -230,10 +275,10 @@ proc draw_mixer {} {
     set bottom_end [expr {$gm_x + 11.425}]
     mixer_paint m1 $spine [expr {$gm_y + 2.655}] $top_end [expr {$gm_y + 2.995}]
     mixer_paint m1 $spine [expr {$gm_y - 2.995}] $bottom_end [expr {$gm_y - 2.655}]
-    mixer_paint m2 $spine [expr {$gm_y + 2.6}] [expr {$axis - 1.8}] [expr {$gm_y + 3.5}]
+    mixer_paint m2 $spine [expr {$gm_y + 2.6}] [expr {$axis - 3.8}] [expr {$gm_y + 3.5}]
     mixer_paint m2 $spine [expr {$gm_y - 3.5}] $bottom_end [expr {$gm_y - 2.6}]
     mixer_paint m2 $spine [expr {$gm_y - 3.5}] 51.15 [expr {$gm_y + 3.5}]
-    mixer_via   via1 52.0 [expr {$gm_y + 2.695}] [expr {$axis - 2.0}] [expr {$gm_y + 2.955}] 0
+    mixer_via   via1 52.0 [expr {$gm_y + 2.695}] [expr {$axis - 4.0}] [expr {$gm_y + 2.955}] 0
     mixer_via   via1 52.0 [expr {$gm_y - 2.955}] [expr {$bottom_end - 0.2}] [expr {$gm_y - 2.695}] 0
 
     # Rg: g3 end west, vb_gm end east
@@ -264,60 +309,176 @@ proc draw_mixer {} {
         }
     }
 
-    # tail riser, straight up the switch axis
-    mixer_paint m2 [expr {$axis - 1.5}] [expr {$gm_y + 0.25}] [expr {$axis + 1.5}] [expr {$sw_y - 0.75}]
-    mixer_paint m3 [expr {$axis - 1.5}] [expr {$gm_y + 0.25}] [expr {$axis + 1.5}] [expr {$sw_y - 2.2}]
-    mixer_via   via2 [expr {$axis - 1.4}] [expr {$gm_y + 3.2}] [expr {$axis + 1.4}] [expr {$sw_y - 2.3}] 0
+    # tail: one leg up the axis, where the halves of the pair meet, through the
+    # south row's tail strap to the north row's
+    set y_n [expr {$sw_y + $row_y}]
+    set y_s [expr {$sw_y - $row_y}]
+    mixer_paint m3 [expr {$axis - 0.6}] [expr {$gm_y + 0.25}] [expr {$axis + 0.6}] [expr {$y_n - 0.3}]
+    mixer_via via2 [expr {$axis - 0.5}] [expr {$y_s + 0.4}] [expr {$axis + 0.5}] [expr {$y_s + 1.4}] 0
+    mixer_via via2 [expr {$axis - 0.5}] [expr {$y_n - 1.4}] [expr {$axis + 0.5}] [expr {$y_n - 0.4}] 0
 
     # ---------------------------------------------------------------------------
-    # Switching pair, ABBA by drain, M4 (A) and M5 (B)
+    # Switching pair, a cross-coupled quad: M4 (A) in the north-west and
+    # south-east halves, M5 (B) in the other two
     # ---------------------------------------------------------------------------
+    # Each row is one device of 24 fingers, two to a unit about a shared drain.
+    # Stripe k of a row lies (k - 12) pitches from the axis: even stripes are
+    # tail, odd ones the drain of unit (k - 1) / 2. Tail straps face the other
+    # row, drain straps face away from it.
 
-    set units {A B B A A B B A}
-    set strap_w [expr {$axis - 4.85}]
-    set strap_e [expr {$axis + 4.85}]
-    mixer_paint m2 $strap_w [expr {$sw_y - 1.95}] $strap_e [expr {$sw_y - 0.75}]
-    mixer_paint m2 $strap_w [expr {$sw_y - 0.45}] $strap_e [expr {$sw_y + 0.6}]
-    mixer_paint m2 $strap_w [expr {$sw_y + 0.9}]  $strap_e [expr {$sw_y + 1.95}]
-    for {set k 0} {$k <= 16} {incr k} {
-        set x [expr {$axis + ($k - 8) * 0.59}]
-        if {$k % 2 == 0} {
-            mixer_via via1 [expr {$x - 0.13}] [expr {$sw_y - 1.85}] [expr {$x + 0.13}] [expr {$sw_y - 0.85}]
-        } elseif {[lindex $units [expr {$k / 2}]] eq "A"} {
-            mixer_via via1 [expr {$x - 0.13}] [expr {$sw_y + 1.0}] [expr {$x + 0.13}] [expr {$sw_y + 1.85}]
-        } else {
-            mixer_via via1 [expr {$x - 0.13}] [expr {$sw_y - 0.35}] [expr {$x + 0.13}] [expr {$sw_y + 0.5}]
+    # drain risers' distance from the axis, by row
+    set half [expr {$row_nf / 2 * $pitch}]
+    set riser_x {n 11.1 s 12.2}
+    set drains {
+        n {if_n if_n if_n if_n if_n if_n if_p if_p if_p if_p if_p if_p}
+        s {if_p if_p if_p if_p if_p if_p if_n if_n if_n if_n if_n if_n}
+    }
+    foreach {row o} {n 1 s -1} {
+        set y [expr {$sw_y + $o * $row_y}]
+        mixer_paint m2 [expr {$axis - $half - 0.2}] [expr {$y - $o * 1.5}] [expr {$axis + $half + 0.2}] [expr {$y - $o * 0.3}]
+
+        # a drain strap for each run of units on one IF net, the outer ones
+        # out to the risers beyond the row's ends
+        set units [dict get $drains $row]
+        set reach [expr {[dict get $riser_x $row] + 0.5}]
+        set first 0
+        for {set u 1} {$u <= [llength $units]} {incr u} {
+            if {$u == [llength $units] || [lindex $units $u] ne [lindex $units $first]} {
+                set x0 [expr {$first == 0 ? $axis - $reach : $axis + (2 * $first - $row_nf / 2) * $pitch + 0.2}]
+                set x1 [expr {$u == [llength $units] ? $axis + $reach : $axis + (2 * $u - $row_nf / 2) * $pitch - 0.2}]
+                mixer_paint m2 $x0 [expr {$y + $o * 0.3}] $x1 [expr {$y + $o * 1.5}]
+                set first $u
+            }
+        }
+
+        for {set k 0} {$k <= $row_nf} {incr k} {
+            set x [expr {$axis + ($k - $row_nf / 2) * $pitch}]
+            if {$k % 2 == 0} {
+                mixer_via via1 [expr {$x - 0.13}] [expr {$y - $o * 1.4}] [expr {$x + 0.13}] [expr {$y - $o * 0.4}]
+            } else {
+                mixer_via via1 [expr {$x - 0.13}] [expr {$y + $o * 0.4}] [expr {$x + 0.13}] [expr {$y + $o * 1.4}]
+            }
         }
     }
 
-    # gate pads joined per unit pair; lo_p takes A from the top, lo_n B from the bottom
-    set groups {{0 1 A} {2 5 B} {6 9 A} {10 13 B} {14 15 A}}
-    foreach group $groups {
-        lassign $group first last unit
-        set x0 [expr {$axis - 4.425 + 0.59 * $first - 0.145}]
-        set x1 [expr {$axis - 4.425 + 0.59 * $last + 0.145}]
-        if {$unit eq "A"} {
-            mixer_paint m1 $x0 [expr {$sw_y + 2.16}] $x1 [expr {$sw_y + 2.6}]
-            mixer_paint m1 $x0 [expr {$sw_y - 2.39}] $x1 [expr {$sw_y - 2.16}]
-        } else {
-            mixer_paint m1 $x0 [expr {$sw_y + 2.16}] $x1 [expr {$sw_y + 2.39}]
-            mixer_paint m1 $x0 [expr {$sw_y - 2.6}] $x1 [expr {$sw_y - 2.16}]
+    # Gate ends, per half row. The generator gives every finger one poly
+    # contact at each end. A poly bar over the half joins those ends and takes
+    # a contact between each pair of fingers and three more rows of contacts,
+    # so that the contacts add under 0.4 ohm to each device's gate. Metal 1
+    # lies over the bar.
+    foreach {row o} {n 1 s -1} {
+        set y [expr {$sw_y + $o * $row_y}]
+        foreach side {-1 1} {
+            set x_out [expr {$axis + $side * ($half - 0.5 * $pitch + 0.3)}]
+            set x_in  [expr {$axis + $side * (0.5 * $pitch - 0.3)}]
+            set x_lo  [expr {min($x_out, $x_in)}]
+            set x_hi  [expr {max($x_out, $x_in)}]
+            foreach e {1 -1} {
+                mixer_paint poly $x_lo [expr {$y + $e * 2.11}] $x_hi [expr {$y + $e * 3.46}]
+                mixer_paint li   $x_lo [expr {$y + $e * 2.19}] $x_hi [expr {$y + $e * 3.46}]
+                mixer_paint pc   [expr {$x_lo + 0.08}] [expr {$y + $e * 2.53}] [expr {$x_hi - 0.08}] [expr {$y + $e * 3.38}]
+                mixer_paint mcon [expr {$x_lo + 0.1}]  [expr {$y + $e * 2.62}] [expr {$x_hi - 0.1}]  [expr {$y + $e * 3.38}]
+                for {set k 1} {$k < $row_nf / 2} {incr k} {
+                    set x [expr {$axis + $side * $k * $pitch}]
+                    mixer_paint pc   [expr {$x - 0.085}] [expr {$y + $e * 2.19}] [expr {$x + 0.085}] [expr {$y + $e * 2.36}]
+                    mixer_paint mcon [expr {$x - 0.085}] [expr {$y + $e * 2.19}] [expr {$x + 0.085}] [expr {$y + $e * 2.36}]
+                }
+                mixer_paint m1 $x_lo [expr {$y + $e * 2.16}] $x_hi [expr {$y + $e * 3.9}]
+            }
         }
     }
-    mixer_paint m1 [expr {$axis - 4.57}]  [expr {$sw_y + 2.55}] $east [expr {$sw_y + 3.05}]
-    mixer_paint m1 [expr {$axis - 3.395}] [expr {$sw_y - 3.05}] $east [expr {$sw_y - 2.55}]
+
+    # Gate tracks on metal 4 over the bars, each half row's two joined in a
+    # column beyond its dummy. The middle tracks swap over at the axis: lo_p
+    # steps down on metal 4 and lo_n crosses over it on metal 5. Metal 4's
+    # area costs little capacitance, so the tracks are wide.
+    set track_in  2.16
+    set track_out [expr {$track_in + $track_w}]
+    set column_x  12.6
+    set column_w  2.0
+    set bars {}
+    foreach {row o} {n 1 s -1} {
+        set y [expr {$sw_y + $o * $row_y}]
+        foreach side {-1 1} {
+            set x_out [expr {$axis + $side * ($column_x + $column_w)}]
+            mixer_paint m4 [expr {$axis + $side * $column_x}] [expr {$y - $track_out}] $x_out [expr {$y + $track_out}]
+            foreach e {1 -1} {
+                set middle [expr {$e != $o}]
+                set x_in [expr {$axis + $side * ($middle ? 0.9 : 0.3)}]
+                mixer_paint m4 $x_out [expr {$y + $e * $track_in}] $x_in [expr {$y + $e * $track_out}]
+                lappend bars [list $side [expr {$y + $e * 2.22}] [expr {$y + $e * 3.84}]]
+            }
+        }
+    }
+
+    # swap at the axis
+    set gap [expr {$row_y - $track_out}]
+    mixer_paint m4 [expr {$axis - 1.9}] [expr {$sw_y - 0.5}] [expr {$axis - 0.9}] [expr {$sw_y + $gap}]
+    mixer_paint m4 [expr {$axis - 1.9}] [expr {$sw_y - 0.5}] [expr {$axis + 1.9}] [expr {$sw_y + 0.5}]
+    mixer_paint m4 [expr {$axis + 0.9}] [expr {$sw_y - $gap}] [expr {$axis + 1.9}] [expr {$sw_y + 0.5}]
+    foreach side {1 -1} {
+        set x0 [expr {$axis + $side * 0.8}]
+        set x1 [expr {$axis + $side * 5.45}]
+        mixer_paint m5 $x0 [expr {$sw_y - $side * $gap}] $x1 [expr {$sw_y + $side * ($row_y - $track_in)}]
+        mixer_paint via4 [expr {$axis + $side * 0.92}] [expr {$sw_y + $side * ($gap + 0.12)}] \
+            [expr {$axis + $side * 5.3}] [expr {$sw_y + $side * ($row_y - $track_in - 0.12)}]
+    }
+    mixer_paint m5 [expr {$axis - 5.45}] [expr {$sw_y - $gap}] [expr {$axis + 5.45}] [expr {$sw_y + $gap}]
+
+    # drains to the loads, beside the rows' ends and clear of the bars: the
+    # north row's risers go on to the IF filter's bottom plates, the south
+    # row's stop at the load straps
+    set riser_n [expr {$axis - [dict get $riser_x n]}]
+    set riser_p [expr {$axis + [dict get $riser_x n]}]
+    set outer_n [expr {$axis + [dict get $riser_x s]}]
+    set outer_p [expr {$axis - [dict get $riser_x s]}]
+    set risers [list \
+        $riser_n [expr {$y_n + 0.3}] [expr {$filter_y - 10.1}] \
+        $riser_p [expr {$y_n + 0.3}] [expr {$filter_y - 10.1}] \
+        $outer_p [expr {$y_s - 1.5}] [expr {$load_y - 2.0}] \
+        $outer_n [expr {$y_s - 1.5}] [expr {$load_y - 3.08}]]
+    set columns {}
+    foreach {x y0 y1} $risers {
+        mixer_paint m3 [expr {$x - 0.4}] $y0 [expr {$x + 0.4}] $y1
+        set y [expr {$y0 < $sw_y ? $y_s - 1.4 : $y_n + 0.4}]
+        mixer_via via2 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$y + 1.0}] 0
+        lappend columns [list [expr {$x - 0.4}] [expr {$x + 0.4}] $y0]
+    }
+
+    # bars up to the tracks, clear of the risers and the tail leg, placed out
+    # from the axis alike in all four halves
+    foreach bar $bars {
+        lassign $bar side y0 y1
+        set clear {}
+        foreach column $columns {
+            lassign $column a b bottom
+            if {$bottom < max($y0, $y1)} {
+                lappend clear [lsort -real [list [expr {$side * ($a - $axis)}] [expr {$side * ($b - $axis)}]]]
+            }
+        }
+        if {min($y0, $y1) < $y_n} {
+            lappend clear {-0.6 0.6}
+        }
+        foreach d [mixer_landings 0.3 [expr {$half - 0.5 * $pitch + 0.3}] $clear] {
+            set x [expr {$axis + $side * $d}]
+            mixer_stack [expr {$x - 0.6}] [expr {min($y0, $y1)}] [expr {$x + 0.6}] [expr {max($y0, $y1)}]
+        }
+    }
+
+    # LO ports on metal 4: lo_n from the north row's east column, lo_p from
+    # the south row's
+    foreach y [list $y_n $y_s] {
+        mixer_paint m4 [expr {$axis + $column_x}] [expr {$y - 1.5}] $east [expr {$y + 1.5}]
+    }
 
     # dummies: gate, source and drain on vss through the ring
-    foreach side {-1 1} {
-        set x [expr {$axis + 5.6 * $side}]
-        mixer_paint m1 [expr {$x - 0.41}] [expr {$sw_y - 2.39}] [expr {$x + 0.41}] [expr {$sw_y + 2.39}]
-        mixer_paint m1 [expr {$axis + 6.0 * $side}] [expr {$sw_y - 1.0}] [expr {$axis + 6.4 * $side}] [expr {$sw_y + 1.0}]
+    foreach y [list $y_n $y_s] {
+        foreach side {-1 1} {
+            set x [expr {$axis + $side * $dummy_x}]
+            mixer_paint m1 [expr {$x - 0.56}] [expr {$y - 2.39}] [expr {$x + 0.56}] [expr {$y + 2.39}]
+            mixer_paint m1 [expr {$x + 0.5 * $side}] [expr {$y - 1.0}] [expr {$axis + $side * ($ring_x - 0.1)}] [expr {$y + 1.0}]
+        }
     }
-
-    # drains to the loads: if_n on metal 2, if_p on metal 3
-    mixer_paint m2   [expr {$axis - 4.6}] [expr {$sw_y + 0.9}] [expr {$axis - 3.2}] [expr {$load_y - 3.08}]
-    mixer_paint m3   [expr {$axis + 3.2}] [expr {$sw_y - 0.45}] [expr {$axis + 4.6}] [expr {$filter_y - 10.1}]
-    mixer_via   via2 [expr {$axis + 3.25}] [expr {$sw_y - 0.35}] [expr {$axis + 4.4}] [expr {$sw_y + 0.5}] 0
 
     # ---------------------------------------------------------------------------
     # Loads, ABBAABBAAB by side: A to if_n, B to if_p
@@ -337,9 +498,12 @@ proc draw_mixer {} {
             mixer_via via1 [expr {$x - 0.5}] [expr {$load_y - 2.85}] [expr {$x + 0.5}] [expr {$load_y - 2.07}]
         }
     }
-    mixer_via via2 [expr {$axis + 3.25}] [expr {$load_y - 2.85}] [expr {$axis + 4.4}] [expr {$load_y - 2.07}] 0
-    mixer_paint m3 [expr {$axis - 4.6}] [expr {$load_y - 4.0}] [expr {$axis - 3.2}] [expr {$filter_y - 10.1}]
-    mixer_via via2 [expr {$axis - 4.4}] [expr {$load_y - 3.93}] [expr {$axis - 3.25}] [expr {$load_y - 3.15}] 0
+    foreach x [list $riser_n $outer_n] {
+        mixer_via via2 [expr {$x - 0.3}] [expr {$load_y - 3.93}] [expr {$x + 0.3}] [expr {$load_y - 3.15}] 0
+    }
+    foreach x [list $riser_p $outer_p] {
+        mixer_via via2 [expr {$x - 0.3}] [expr {$load_y - 2.85}] [expr {$x + 0.3}] [expr {$load_y - 2.07}] 0
+    }
 
     # vdd riser between the filter MIMs
     mixer_paint m2   [expr {$axis - 1.5}] [expr {$load_y + 2.0}] [expr {$axis + 1.5}] [expr {$north - 3.0}]
@@ -351,11 +515,11 @@ proc draw_mixer {} {
 
     set band_n [expr {$load_y + 5.0}]
     set band_p [expr {$load_y + 6.4}]
-    mixer_via   via3 [expr {$axis - 4.55}] [expr {$band_n + 0.05}] [expr {$axis - 3.25}] [expr {$band_n + 0.75}] 0
-    mixer_paint m4   [expr {$axis - 4.6}]  $band_n [expr {$east - 0.3}] [expr {$band_n + 0.8}]
+    mixer_via   via3 [expr {$riser_n - 0.35}] [expr {$band_n + 0.05}] [expr {$riser_n + 0.35}] [expr {$band_n + 0.75}] 0
+    mixer_paint m4   [expr {$riser_n - 0.4}] $band_n [expr {$east - 0.3}] [expr {$band_n + 0.8}]
     mixer_paint m4   [expr {$axis + 12.4}] $band_n [expr {$axis + 13.5}] [expr {$filter_y - 7.7}]
-    mixer_via   via3 [expr {$axis + 3.25}] [expr {$band_p + 0.05}] [expr {$axis + 4.55}] [expr {$band_p + 0.75}] 0
-    mixer_paint m4   [expr {$axis - 13.5}] $band_p [expr {$axis + 4.6}] [expr {$band_p + 0.8}]
+    mixer_via   via3 [expr {$riser_p - 0.35}] [expr {$band_p + 0.05}] [expr {$riser_p + 0.35}] [expr {$band_p + 0.75}] 0
+    mixer_paint m4   [expr {$axis - 13.5}] $band_p [expr {$riser_p + 0.4}] [expr {$band_p + 0.8}]
     mixer_paint m4   [expr {$axis - 13.5}] $band_p [expr {$axis - 12.4}] [expr {$filter_y - 7.7}]
 
     mixer_paint m3   [expr {$east - 1.8}] [expr {$band_n - 0.3}] $east [expr {$band_n + 1.1}]
@@ -373,18 +537,12 @@ proc draw_mixer {} {
     mixer_port d2    0 14.68 2.0 16.68
     mixer_port s3    [expr {$east - 2.0}] [expr {$gm_y - 2.4}] $east [expr {$gm_y - 0.25}]
     mixer_port vb_gm [expr {$east - 2.0}] [expr {$rg_y - 0.6}] $east [expr {$rg_y + 0.6}]
-    mixer_port lo_p  [expr {$east - 1.6}] [expr {$sw_y + 2.3}] $east [expr {$sw_y + 3.5}]
-    mixer_port lo_n  [expr {$east - 1.6}] [expr {$sw_y - 3.5}] $east [expr {$sw_y - 2.3}]
+    mixer_port lo_p  [expr {$east - 1.6}] [expr {$y_s - 1.5}] $east [expr {$y_s + 1.5}] met4
+    mixer_port lo_n  [expr {$east - 1.6}] [expr {$y_n - 1.5}] $east [expr {$y_n + 1.5}] met4
     mixer_port if_p  [expr {$east - 2.0}] [expr {$band_p + 0.05}] $east [expr {$band_p + 1.3}]
     mixer_port if_n  [expr {$east - 2.0}] [expr {$band_n - 0.3}] $east [expr {$band_n + 1.1}]
     mixer_port vdd   0 [expr {$north - 3.0}] 4.0 $north
     mixer_port vss   0 0 4.0 3.0
-
-    # LO pads: metal 1 bars up to metal 2
-    foreach y [list [expr {$sw_y - 2.9}] [expr {$sw_y + 2.9}]] {
-        mixer_paint m1   [expr {$east - 1.6}] [expr {$y - 0.6}] $east [expr {$y + 0.6}]
-        mixer_via   via1 [expr {$east - 1.5}] [expr {$y - 0.5}] [expr {$east - 0.1}] [expr {$y + 0.5}] 0
-    }
 
     select top cell
     return mixer

@@ -31,11 +31,11 @@ proc core_pad {cell net dx dy} {
     return [list $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
 }
 
-# port label on metal 2 over a pad, in the top cell
+# port label over a pad on the pad's metal, in the top cell
 proc core_port {net pad} {
     lassign $pad layer x0 y0 x1 y1
-    core_paint metal2 $x0 $y0 $x1 $y1
-    label $net c metal2
+    core_paint $layer $x0 $y0 $x1 $y1
+    label $net c $layer
     port make
 }
 
