@@ -418,7 +418,7 @@ With the constant reference the cold corners gain 1.1 to 1.3 dB and ss_hot loses
 10. Layout
 ----------
 
-The core, rx_core, is drawn in Magic by layout/rx_core.tcl from the kit's device generators and measures 293.5 um by 86.9 um. It holds the LNA, the transconductor, the switching pair (one row of 16 fingers in ABBAABBA order with a dummy at each end) and the injector. signoff/rx_core.toml holds its DRC (zero errors) and LVS (match) in CI, and the models configurations simulate its extraction with the parallel fingers merged (README, section 2). The picture below is drawn by doc/plot_layout.py from the GDS that ``make layout`` builds.
+The core, rx_core, is drawn in Magic by layout/rx_core.tcl from the kit's device generators and measures 293.5 um by 86.9 um. It holds the LNA, the transconductor, the switching pair (a cross-coupled quad of two rows of 24 fingers with a dummy at each row end, every finger's gate fed from both ends) and the injector. signoff/rx_core.toml holds its DRC (zero errors) and LVS (match) in CI, and the models configurations simulate its extraction with the parallel fingers merged (README, section 2). The picture below is drawn by doc/plot_layout.py from the GDS that ``make layout`` builds.
 
 .. image:: rx_core_layout.png
 

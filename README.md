@@ -17,11 +17,11 @@ The LNA works into a low-impedance tank at d2, loaded by the coil's loss and by 
 
 ## 2. Layout
 
-The core, rx_core, is drawn in Magic by layout/rx_core.tcl from the kit's device generators, in two halves. The front half (layout/front.tcl) holds M1 (100 fingers of 5 um) with its cascode above it under the tank MIM, each in a guard ring, the input, bypass, tank and decoupling MIMs, and the injector in one row. The mixer half (layout/mixer.tcl) holds M3 beside its coupling MIM, the switching pair as one row of 16 fingers in ABBAABBA order with a dummy at each end inside its own guard ring, the load resistors and the IF MIMs. The kit's generator contacts M1's fingers at alternate ends, because a row of poly contacts does not fit the finger pitch, so poly bars between the contact pads join each finger's free end to its neighbours' pads, and every finger is fed from both ends. The halves join through a 3 um d2 stub and the supply rails. The core measures 293.5 um by 86.9 um.
+The core, rx_core, is drawn in Magic by layout/rx_core.tcl from the kit's device generators, in two halves. The front half (layout/front.tcl) holds M1 (100 fingers of 5 um) with its cascode above it under the tank MIM, each in a guard ring, the input, bypass, tank and decoupling MIMs, and the injector in one row. The mixer half (layout/mixer.tcl) holds M3 beside its coupling MIM, the switching pair, the load resistors and the IF MIMs. The switching pair is a cross-coupled quad in its own guard ring: two rows of 24 fingers, M4 in the north-west and south-east halves and M5 in the other two, each half in units of two fingers about a shared drain, with a dummy at each end of each row. The kit's generator contacts M1's fingers at alternate ends, because a row of poly contacts does not fit the finger pitch, so poly bars between the contact pads join each finger's free end to its neighbours' pads, and every finger is fed from both ends. The switches' longer fingers take a contact at both ends. A poly bar over each half row's finger ends adds three rows of contacts, and a metal 4 track over each bar feeds both ends of every finger, so the contacts and wiring add about 0.9 ohm to the 1.1 ohm of each switch's poly (design note on the switching pair's gate feed). The halves join through a 3 um d2 stub and the supply rails. The core measures 293.5 um by 86.9 um.
 
 ![rx_core](doc/rx_core_layout.png)
 
-The picture is drawn by doc/plot_layout.py from the GDS that `make layout` built on 2026-12-24. Each MIM's bottom plate sits on the node that tolerates its capacitance to the substrate, as the following table gives.
+The picture is drawn by doc/plot_layout.py from the GDS that `make layout` built on 2026-12-25. Each MIM's bottom plate sits on the node that tolerates its capacitance to the substrate, as the following table gives.
 
 | MIM | Top plate | Bottom plate |
 |---|---|---|
@@ -33,7 +33,7 @@ The picture is drawn by doc/plot_layout.py from the GDS that `make layout` built
 | C_inj, 53 fF | g1 | sw_out, the switched node |
 | IF filter, two 0.8 pF | if_p, if_n | if_n, if_p |
 
-`make layout` writes the GDS to build/gds/, has signoff extract it, and merges the extraction's parallel fingers into build/extracted/rx_core_merged.spice, which the models configurations simulate through the `extracted` key. Magic's netlist holds 224 MOSFETs and the merged one 15, with the same 109 wiring capacitors, and a conv_gain transient of the receiver takes 29.8 s of CPU on the merged netlist against 150 s on Magic's own (the design note on the merged extraction).
+`make layout` writes the GDS to build/gds/, has signoff extract it, and merges the extraction's parallel fingers into build/extracted/rx_core_merged.spice, which the models configurations simulate through the `extracted` key. Magic's netlist holds 258 MOSFETs and the merged one 15, with the same 108 wiring capacitors, and a conv_gain transient of the receiver takes 29.8 s of CPU on the merged netlist against 150 s on Magic's own (the design note on the merged extraction).
 
 ## 3. Results
 
