@@ -172,7 +172,7 @@ proc draw_mixer {} {
     set m3_cell [mixer_generate sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 50 guard 1]
     set sw_cell [mixer_generate sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.6 nf $row_nf guard 0]
     set dm_cell [mixer_generate sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.6 nf 1 guard 0]
-    set rl_cell [mixer_generate sky130::sky130_fd_pr__res_high_po_2p85 w 2.85 l 4 nx 10]
+    set rl_cell [mixer_generate sky130::sky130_fd_pr__res_high_po_2p85 w 2.85 l 3.6 nx 10]
 
     # Offsets into these cells below (finger pitch 0.48 um in M3 and 0.89 um in
     # the switches, gate pads, tap rings, resistor heads) are the ones the kit's
@@ -238,11 +238,11 @@ proc draw_mixer {} {
     mixer_paint m1 [expr {$axis - 6.5}] [expr {$gm_y + 3.17}] [expr {$axis + 6.5}] [expr {$ring_s + 0.2}]
 
     # load ring
-    mixer_ring_metal x [expr {$load_y - 4.73}] [expr {$axis - 16.5}] [expr {$axis + 16.5}]
-    mixer_ring_metal x [expr {$load_y + 4.56}] [expr {$axis - 16.5}] [expr {$axis + 16.5}]
-    mixer_ring_metal y [expr {$axis - 17.06}] [expr {$load_y - 4.2}] [expr {$load_y + 4.2}]
-    mixer_ring_metal y [expr {$axis + 16.89}] [expr {$load_y - 4.2}] [expr {$load_y + 4.2}]
-    mixer_paint m1 [expr {$axis - 6.5}] [expr {$ring_n - 0.2}] [expr {$axis + 6.5}] [expr {$load_y - 4.7}]
+    mixer_ring_metal x [expr {$load_y - 4.53}] [expr {$axis - 16.5}] [expr {$axis + 16.5}]
+    mixer_ring_metal x [expr {$load_y + 4.36}] [expr {$axis - 16.5}] [expr {$axis + 16.5}]
+    mixer_ring_metal y [expr {$axis - 17.06}] [expr {$load_y - 4.0}] [expr {$load_y + 4.0}]
+    mixer_ring_metal y [expr {$axis + 16.89}] [expr {$load_y - 4.0}] [expr {$load_y + 4.0}]
+    mixer_paint m1 [expr {$axis - 6.5}] [expr {$ring_n - 0.2}] [expr {$axis + 6.5}] [expr {$load_y - 4.5}]
 
     # ---------------------------------------------------------------------------
     # Cc: d2 on the bottom plates, g3 on the top plates
@@ -435,8 +435,8 @@ proc draw_mixer {} {
     set risers [list \
         $riser_n [expr {$y_n + 0.3}] [expr {$filter_y - 10.1}] \
         $riser_p [expr {$y_n + 0.3}] [expr {$filter_y - 10.1}] \
-        $outer_p [expr {$y_s - 1.5}] [expr {$load_y - 2.0}] \
-        $outer_n [expr {$y_s - 1.5}] [expr {$load_y - 3.08}]]
+        $outer_p [expr {$y_s - 1.5}] [expr {$load_y - 1.8}] \
+        $outer_n [expr {$y_s - 1.5}] [expr {$load_y - 2.88}]]
     set columns {}
     foreach {x y0 y1} $risers {
         mixer_paint m3 [expr {$x - 0.4}] $y0 [expr {$x + 0.4}] $y1
@@ -487,27 +487,27 @@ proc draw_mixer {} {
     set loads {A B B A A B B A A B}
     set first [expr {$axis - 4.5 * 3.33}]
     set last  [expr {$axis + 4.5 * 3.33}]
-    mixer_paint m1 [expr {$first - 1.405}] [expr {$load_y + 1.975}] [expr {$last + 1.405}] [expr {$load_y + 4.02}]
-    mixer_paint m2 [expr {$first - 1.405}] [expr {$load_y - 4.0}]   [expr {$last + 1.405}] [expr {$load_y - 3.08}]
-    mixer_paint m2 [expr {$first - 1.405}] [expr {$load_y - 2.92}]  [expr {$last + 1.405}] [expr {$load_y - 2.0}]
+    mixer_paint m1 [expr {$first - 1.405}] [expr {$load_y + 1.775}] [expr {$last + 1.405}] [expr {$load_y + 3.82}]
+    mixer_paint m2 [expr {$first - 1.405}] [expr {$load_y - 3.8}]   [expr {$last + 1.405}] [expr {$load_y - 2.88}]
+    mixer_paint m2 [expr {$first - 1.405}] [expr {$load_y - 2.72}]  [expr {$last + 1.405}] [expr {$load_y - 1.8}]
     for {set i 0} {$i < 10} {incr i} {
         set x [expr {$axis + ($i - 4.5) * 3.33}]
         if {[lindex $loads $i] eq "A"} {
-            mixer_via via1 [expr {$x - 0.5}] [expr {$load_y - 3.93}] [expr {$x + 0.5}] [expr {$load_y - 3.15}]
+            mixer_via via1 [expr {$x - 0.5}] [expr {$load_y - 3.73}] [expr {$x + 0.5}] [expr {$load_y - 2.95}]
         } else {
-            mixer_via via1 [expr {$x - 0.5}] [expr {$load_y - 2.85}] [expr {$x + 0.5}] [expr {$load_y - 2.07}]
+            mixer_via via1 [expr {$x - 0.5}] [expr {$load_y - 2.65}] [expr {$x + 0.5}] [expr {$load_y - 1.87}]
         }
     }
     foreach x [list $riser_n $outer_n] {
-        mixer_via via2 [expr {$x - 0.3}] [expr {$load_y - 3.93}] [expr {$x + 0.3}] [expr {$load_y - 3.15}] 0
+        mixer_via via2 [expr {$x - 0.3}] [expr {$load_y - 3.73}] [expr {$x + 0.3}] [expr {$load_y - 2.95}] 0
     }
     foreach x [list $riser_p $outer_p] {
-        mixer_via via2 [expr {$x - 0.3}] [expr {$load_y - 2.85}] [expr {$x + 0.3}] [expr {$load_y - 2.07}] 0
+        mixer_via via2 [expr {$x - 0.3}] [expr {$load_y - 2.65}] [expr {$x + 0.3}] [expr {$load_y - 1.87}] 0
     }
 
     # vdd riser between the filter MIMs
-    mixer_paint m2   [expr {$axis - 1.5}] [expr {$load_y + 2.0}] [expr {$axis + 1.5}] [expr {$north - 3.0}]
-    mixer_via   via1 [expr {$axis - 1.4}] [expr {$load_y + 2.1}] [expr {$axis + 1.4}] [expr {$load_y + 3.9}] 0
+    mixer_paint m2   [expr {$axis - 1.5}] [expr {$load_y + 1.8}] [expr {$axis + 1.5}] [expr {$north - 3.0}]
+    mixer_via   via1 [expr {$axis - 1.4}] [expr {$load_y + 1.9}] [expr {$axis + 1.4}] [expr {$load_y + 3.7}] 0
 
     # ---------------------------------------------------------------------------
     # IF filter: Cf1 top on if_p, Cf2 top on if_n, bottoms crossed

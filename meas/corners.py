@@ -29,6 +29,7 @@ FIGURES = {
     "stability":   ["mu_min"],
     "bias":        ["mirror_error_pct", "mon_shift_pct"],
     "injector_nf": ["nf_added_db"],
+    "device_voltage": ["device_v_max"],
     "model":       ["gain_error_db", "nf_ssb_db", "iip3_dbm"],
 }
 
@@ -39,6 +40,7 @@ BLOCK_WORST = [
     ("mirror_error_pct", max, "greatest mirror error",  "%"),
     ("mon_shift_pct",    max, "greatest monitor shift", "%"),
     ("nf_added_db",      max, "greatest injector NF",   "dB"),
+    ("device_v_max",     max, "greatest device voltage", "V"),
     ("nf_ssb_db",        max, "greatest noise figure",  "dB"),
     ("iip3_dbm",         min, "least IIP3",             "dBm"),
     ("gain_error_db",    max, "greatest model error",   "dB"),

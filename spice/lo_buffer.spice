@@ -46,12 +46,12 @@ XM13  lo_p   vdd    c10  vss  sky130_fd_pr__nfet_01v8  w=48  l=0.15  nf=16  ad=6
 XM11  s2     vb_lo  vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=0.5   nf=20  ad=5.8 as=6.38 pd=45.8 ps=50.4
 
 * tank capacitor, two plates swapped for symmetry
-* About 40% of the differential capacitance, the rest the switch gates' and
-* the drains'. The gates' capacitance rises with the swing, so a tank tuned
-* below the LO collapses its swing; this size keeps it above at both cap
-* corners, 25% in capacitance short of that edge.
-XCtp  lo_p   lo_n   sky130_fd_pr__cap_mim_m3_1  w=6.25  l=6.25
-XCtn  lo_n   lo_p   sky130_fd_pr__cap_mim_m3_1  w=6.25  l=6.25
+* About a third of the differential capacitance, the rest the switch gates',
+* the drains' and the core's LO wiring. The gates' capacitance rises with the
+* swing, so a tank tuned below the LO collapses its swing; at this size the
+* swing still rises with the MIM at every corner, cap high and 105 C included.
+XCtp  lo_p   lo_n   sky130_fd_pr__cap_mim_m3_1  w=5.6  l=5.6
+XCtn  lo_n   lo_p   sky130_fd_pr__cap_mim_m3_1  w=5.6  l=5.6
 
 * wire load, kept, since the buffer stays schematic
 Cw1   g6     vss    5f

@@ -17,10 +17,10 @@ XLd    vdd    d2    coil  ind={ind_ld}
 XLsm   s3     vss   coil  ind={ind_lsm}
 XLlo   lo_p   lo_n  vdd   coil_tap  ind={ind_llo}  k={k_llo}
 
-* switch gate poly, 24 fingers of 4 um by 0.6 um contacted at both ends
+* switch gates, from the drawn poly, contacts and wiring of each net
 * Neither the kit's models (rgatemod 0) nor the capacitance-only extraction
 * hold it, and it loads the LO tank, so it stands here, noise and all.
-Rgp    lo_p   lo_gp  1.12
-Rgn    lo_n   lo_gn  1.12
+Rgp    lo_p   lo_gp  2.0
+Rgn    lo_n   lo_gn  2.0
 
 .ends rx_top
