@@ -60,7 +60,7 @@ datasheet_plots: layout
 
 # each block's shortest bench once at the crossings, outside CI
 CROSSINGS := $(shell sed -n 's/^name *= *"\([a-z0-9_]*_v[0-9]*_.*\)"/\1/p' signoff/crossings.toml)
-BLOCK_BENCHES := s11 stability bias lo_step injector_nf lna_gain
+BLOCK_BENCHES := s11 stability bias lo_step injector_nf lna_gain device_voltage
 
 crossings:
 	@for bench in $(BLOCK_BENCHES); do \
@@ -74,7 +74,7 @@ crossings:
 # blocks' short benches there, outside CI
 corners: layout
 	$(PYTHON) meas/corners.py --jobs 4
-	$(PYTHON) meas/corners.py --jobs 4 --benches s11,stability,bias,injector_nf --table blocks.csv
+	$(PYTHON) meas/corners.py --jobs 4 --benches s11,stability,bias,injector_nf,device_voltage --table blocks.csv
 
 # the model's noise figure, IIP3 and gain error at all 64 sweep corners and tt,
 # outside CI

@@ -4,7 +4,7 @@ dolmen-rx datasheet
 1. Design
 ---------
 
-dolmen-rx is a 2.45 GHz receive front end for a Bluetooth-class radio on SKY130. It converts an antenna signal in the band from 2.40 to 2.48 GHz (2.451 GHz nominal) to a differential IF at 2 MHz, with the LO 2 MHz below the RF (2.449 GHz nominal) from a 0 dBm bench LO. An inductively degenerated cascode LNA drives the transconductor of a single-balanced current-commutating mixer, whose switching pair is driven by a two-stage CML buffer. A loopback injector couples a tester tone from a test pin into the LNA gate, and a mirror network fed by one PTAT reference current biases every block.
+dolmen-rx is a 2.45 GHz receive front end for a Bluetooth-class radio on SKY130. It converts an antenna signal in the band from 2.40 to 2.48 GHz (2.451 GHz nominal) to a differential IF at 2 MHz, with the LO 2 MHz below the RF (2.449 GHz nominal) from a 0 dBm bench LO. An inductively degenerated cascode LNA drives the transconductor of a single-balanced current-commutating mixer, whose switching pair is driven by a two-stage LO buffer. Its first stage is a CML pair with resistor loads, and its second a cascoded pair whose drains carry a tuned load, a centre-tapped coil and a MIM, and drive the switch gates directly. A loopback injector couples a tester tone from a test pin into the LNA gate, and a mirror network fed by one PTAT reference current biases every block.
 
 The receiver is built from the blocks shown below.
 
@@ -12,14 +12,14 @@ The receiver is built from the blocks shown below.
 
                   Lg                        rx_core
     rf_in ──pad──UUU── rf_g ─[ lna ]── d2 ──[ gm_stage ]── tail ──[ switch_pair ]── if_p, if_n
-                              │ g1 │ s1   │ Ld to vdd  │ s3          │ lo_p, lo_n (AC-coupled)
+                              │ g1 │ s1   │ Ld to vdd  │ s3          │ lo_p, lo_n (DC, tank)
     test_in ──[ injector ]────┘    Ls     (tank)       Lsm         [ lo_buffer ]── lo_in
-    test_loop, test_mon ─┘ └── mon                                    │ vb_lo
+    test_loop, test_mon ─┘ └── mon                                    │ vb_lo, Llo tapped at vdd
     iref ──[ bias ]── vb_lna, vb_cas (lna, injector), vb_gm (gm_stage), vb_lo (lo_buffer)
 
 The LNA works into a low-impedance tank at d2, loaded by the loss of Ld and by the input of the transconductor, so the LNA gives most of the gain up to M3's gate and the mixer the rest. The LNA input width W1 is set at the minimum of the LNA noise figure with the cascode device counted. The transconductor width W3 is set at the maximum of the gain to its drain at a fixed 3 mA, where its loading of the tank is traded against its transconductance. No block is self-biased, so the receiver needs no start-up circuit.
 
-The drawn core, rx_core, holds the LNA, the transconductor, the switching pair and the injector. The LO buffer and the bias network lie outside it. The four coils are lumped models with a Q of 8, each with a series resistance of 2 pi (2.45 GHz) L / 8 that also carries DC, and they are placed off the core. Their values in the schematic are given in the following table.
+The drawn core, rx_core, holds the LNA, the transconductor, the switching pair and the injector. The LO buffer and the bias network lie outside it. The coils are lumped models with a Q of 8, each with a series resistance of 2 pi (2.45 GHz) L / 8 that also carries DC, and they are placed off the core. The LO stage's coil is centre-tapped, its halves coupled with k of 0.7, and its Q of 8 is that of the differential mode. Their values in the schematic are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -44,6 +44,10 @@ The drawn core, rx_core, holds the LNA, the transconductor, the switching pair a
      - s3 and vss
      - 1.5 nH
      - transconductor source degeneration
+   * - Llo
+     - lo_p and lo_n, tapped at vdd
+     - 6 nH a side
+     - LO tank at the switch gates
 
 2. Pins
 -------

@@ -1,15 +1,15 @@
 # dolmen-rx
 
-dolmen-rx is a 2.45 GHz receive front end for a Bluetooth-class radio on SKY130. An inductively degenerated cascode LNA drives the transconductor of a single-balanced current-commutating mixer, whose switching pair is driven by a two-stage CML buffer from a 0 dBm bench LO. The output is a differential IF at 2 MHz. A loopback injector couples a tester tone from a test pin into the LNA gate, and a mirror network fed by one PTAT reference current biases every block. The four coils are lumped models with a Q of 8 and lie outside the drawn core, which holds the LNA, the transconductor, the switching pair and the injector.
+dolmen-rx is a 2.45 GHz receive front end for a Bluetooth-class radio on SKY130. An inductively degenerated cascode LNA drives the transconductor of a single-balanced current-commutating mixer, whose switching pair is driven from a 0 dBm bench LO by a two-stage buffer, a CML stage and a cascoded stage with a tuned load whose drains drive the switch gates directly. The output is a differential IF at 2 MHz. A loopback injector couples a tester tone from a test pin into the LNA gate, and a mirror network fed by one PTAT reference current biases every block. The four coils of the signal path and the LO stage's centre-tapped coil are lumped models with a Q of 8 and lie outside the drawn core, which holds the LNA, the transconductor, the switching pair and the injector.
 
 ## 1. Block diagram
 
 ```
                Lg                        rx_core
  rf_in ──pad──UUU── rf_g ─[ lna ]── d2 ──[ gm_stage ]── tail ──[ switch_pair ]── if_p, if_n
-                           │ g1 │ s1   │ Ld to vdd  │ s3          │ lo_p, lo_n (AC-coupled)
+                           │ g1 │ s1   │ Ld to vdd  │ s3          │ lo_p, lo_n (DC, tank)
  test_in ──[ injector ]────┘    Ls     (tank)       Lsm         [ lo_buffer ]── lo_in
- test_loop, test_mon ─┘ └── mon                                    │ vb_lo
+ test_loop, test_mon ─┘ └── mon                                    │ vb_lo, Llo tapped at vdd
  iref ──[ bias ]── vb_lna, vb_cas (lna, injector), vb_gm (gm_stage), vb_lo (lo_buffer)
 ```
 
@@ -102,15 +102,15 @@ Rows and parts that are not met or not built yet are listed in signoff/pending, 
 
 ## 4. Model
 
-The model (model/) computes the receiver's conversion gain, SSB noise figure and IIP3 at one corner from block simulations at that corner, and runs as the command bench `model` in signoff/dolmen_rx.toml, on the extracted core with the LO buffer and the bias network on their schematics. It prints numbers only and exits non-zero when a simulation fails or an output is missing. Each run takes about 75 s of CPU.
+The model (model/) computes the receiver's conversion gain, SSB noise figure and IIP3 at one corner from block simulations at that corner, and runs as the command bench `model` in signoff/dolmen_rx.toml, on the extracted core with the LO buffer and the bias network on their schematics. It prints numbers only and exits non-zero when a simulation fails or an output is missing. Each run takes about 2 minutes of CPU.
 
-The gain is |A_lna| |Gm3| (2/pi) eta |Z_if|. A_lna (rf_in to M3's gate) and Gm3 (M3's gate to its drain current, probed by a 0 V source in the drain lead) come from an .ac of the whole receiver with the LO static, and Z_if is the single-ended IF load at 2 MHz. eta is the fundamental of the switching function over that of an ideal square wave. The switching function comes from 32 phases of one LO period: an LO-only transient gives the switch gate voltages at each phase, and the LO buffer is then frozen there (lo_in at the DC level that matches the phase, and every series MIM of the buffer held at its mean voltage through a 1 H choke and a source), where an .ac gives the pair's current split. The same bench runs the conv_gain transient of rx_top and reads it with meas/gain.py, and gain_error_db is the difference.
+The gain is |A_lna| |Gm3| (2/pi) eta |Z_if|. A_lna (rf_in to M3's gate) and Gm3 (M3's gate to its drain current, probed by a 0 V source in the drain lead) come from an .ac of the whole receiver with the LO static, and Z_if is the single-ended IF load at 2 MHz. eta is the fundamental of the switching function over that of an ideal square wave. The switching function comes from 32 phases of one LO period. An LO-only transient gives the switch gate voltages and the second LO stage's current split at each phase, and the receiver is then frozen there, where an .ac gives the pair's current split. The switch gates are DC-coupled to the tank coil, so each phase is held by a DC source in series with each half of the coil, set to the gate's transient voltage less vdd and corrected once for the coil's I R. lo_in sits at the DC level whose split matches the transient's, and the buffer's input and interstage MIMs are held at their mean voltage through a 1 H choke and a source. The same bench runs the conv_gain transient of rx_top and reads it with meas/gain.py, and gain_error_db is the difference.
 
-The noise figure is an estimate from .noise and is labelled so. The antenna resistor is noiseless in every deck and the model adds its 290 K noise through the gain, whatever the corner. The devices ahead of the switching pair (LNA, transconductor, coils, injector, bias, and the gate resistance of each RF device from its fingers) are read as M3's drain current noise at the IF and at both sidebands of the LO's first, third, fifth and seventh harmonics, each passed by its switching coefficient. The switching pair, its gate returns, the loads and the LO buffer are read from .noise at the IF at each frozen phase, flicker included. Their white noise averages in power over the phases, and their low-frequency noise, which reaches the IF only through the mean of its transfer, averages in root density. The bench prints each block's share of the noise factor, and writes every source's part to noise_sources.csv in its run folder.
+The noise figure is an estimate from .noise and is labelled so. The antenna resistor is noiseless in every deck and the model adds its 290 K noise through the gain, whatever the corner. The devices ahead of the switching pair (LNA, transconductor, coils, injector, bias, and the gate resistance of each RF device from its fingers) are read as M3's drain current noise at the IF and at both sidebands of the LO's first, third, fifth and seventh harmonics, each passed by its switching coefficient. The switching pair, its gate resistance, the tank coil, the loads and the LO buffer are read from .noise at the IF at each frozen phase, flicker included. Their white noise averages in power over the phases, and their low-frequency noise, which reaches the IF only through the mean of its transfer, averages in root density. A voltage at a switch gate passes to the IF while both switches conduct, which a frozen phase sees without the tail's capacitance or the mean switch current. The bench therefore runs a transient with the LO on, the RF off and a 1 mV, 3 MHz source in series with one switch gate, and reads the IF over one whole period of the tone (switching_transfer_vv). The low-frequency noise of every source at the switch gates (the switches' flicker noise, their gate resistance, the tank coil and the LO buffer) is scaled by the square of that transfer over the frozen phases' own (switching_transfer_ratio_db). The IF loads never pass a crossing and keep their frozen-phase figures. The bench prints each block's share of the noise factor, and writes every source's part to noise_sources.csv in its run folder.
 
 The IIP3 is read for two tones of -30 dBm at 2.451 and 2.452 GHz with IM3 at 1 MHz. M1 and M3 are each a surface i(vgs, vbs) fitted to a DC sweep of a device copy at its operating point, driven by the gate and body voltages of the .ac and fed back through the loop impedances that a test current across the channel sees at RF, twice RF and the 1 MHz beat. Their third-order products come from the nonlinear current method, and the switching pair adds its own from DC sweeps of the tail current at each frozen phase. The three intercepts are cascaded in phase. M3's 1 MHz beat and the pair's square term pass to the IF through the switching function's mean, the LO's duty imbalance, and add to the IM3 line in phase. The bench prints the slope of that line against the tone level, which is 3 for a pure third-order product.
 
-tests/test_model.py checks the equations and readers on known answers: Friis and the intercept cascade for two unequal blocks in both orders, an ideal switching pair (2/pi), the intercept of a cubic device and the closed form with second-order feedback, a matched 6 dB pad at 105 C through ngspice (6.89 dB, and 6.0 dB must fail), and missing, garbled and failed simulation outputs.
+tests/test_model.py checks the equations and readers on known answers: Friis and the intercept cascade for two unequal blocks in both orders, an ideal switching pair (2/pi), the intercept of a cubic device and the closed form with second-order feedback, a matched 6 dB pad at 105 C through ngspice (6.89 dB, and 6.0 dB must fail), an injection reading with a known transfer, the injected scaling of two unequal sources in both orders, and missing, garbled and failed simulation outputs, the injection's among them.
 
 ## 5. Use
 

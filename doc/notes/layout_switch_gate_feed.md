@@ -2,7 +2,7 @@
 
 ## 1. Observation
 
-The first drawing of the resized switches (96 um by 0.6 um, 24 fingers each) kept the single row of the 16-finger pair, 48 fingers in ABBA units of two with dummies at the ends. Every finger was contacted at both ends, but Magic's extraction gave 76.5 fF of wiring capacitance on lo_p and 75.4 fF on lo_n, 31.3 fF of it between the two nets. The LO tank holds about 730 fF a side (its MIM is 45% of it, by the LO buffer's schematic), and the buffer's wire load holds nothing for the switches' wiring.
+The first drawing of the resized switches (96 um by 0.6 um, 24 fingers each) kept the single row of the 16-finger pair, 48 fingers in ABBA units of two with dummies at the ends. Every finger was contacted at both ends, but Magic's extraction gave 76.5 fF of wiring capacitance on lo_p and 75.4 fF on lo_n, 31.3 fF of it between the two nets. The LO tank of the first cut of the tuned stage held about 730 fF a side, and the buffer's wire load holds nothing for the switches' wiring.
 
 ## 2. Cause
 
@@ -28,7 +28,7 @@ The extraction now gives 46.2 fF on lo_p and 46.8 fF on lo_n, 6.4 fF of it betwe
 
 `make layout` and `signoff run signoff/rx_core.toml` on 2026-12-25 passed DRC, LVS, the S11 row (-12.55 dB at tt, the worst of its three corners) and the crossed-finger fault. The capacitances are those of build/extracted/rx_core_merged.spice from that build, and the resistances come from the drawn GDS of the same build.
 
-`signoff sim signoff/dolmen_rx.toml conv_gain` then ran on the merged extraction at the specification's four corners, once as built and once with the LO nets' wiring capacitors taken out of the merged netlist. The following table gives its conversion gain and LO swing.
+`signoff sim signoff/dolmen_rx.toml conv_gain` then ran on the merged extraction at the specification's four corners, on the first cut of the tuned LO stage (two separate coils and a tank MIM from each gate to vss), once as built and once with the LO nets' wiring capacitors taken out of the merged netlist. The following table gives its conversion gain and LO swing.
 
 | Corner | Gain, as built | LO swing, as built | Gain, no LO wiring | LO swing, no LO wiring |
 |---|---|---|---|---|
@@ -37,4 +37,4 @@ The extraction now gives 46.2 fF on lo_p and 46.8 fF on lo_n, 6.4 fF of it betwe
 | ss_hot | 22.93 dB | 1.663 V | 22.96 dB | 1.802 V |
 | ff_cold | 24.85 dB | 1.569 V | 24.54 dB | 1.360 V |
 
-The wiring brings the LO tank's resonance nearer the LO at three corners and past it at ss_hot, where the caps are high, and moves no gain by more than 0.36 dB. The gain spreads by 6.17 dB over the four corners as built and by 6.12 dB without the LO wiring, against the 6 dB of the specification.
+The wiring brought that tank's resonance nearer the LO at three corners and past it at ss_hot, where the caps are high. The tank as built (a centre-tapped coil and a differential MIM) was retuned for this wiring, and the LO swing and the gain over the sweep are in the design notes on the LO tank and in doc/crossings.rst.
