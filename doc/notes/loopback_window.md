@@ -32,3 +32,7 @@ The window stays near its first value. With Ls of 0.55 nH, kept for the gain, th
 ## 5. On the drawn core
 
 On the extracted core, with Lg of 5.8 nH and Ld of 0.64 nH, tt read -26.8 dB and the fall and rise stayed near 2.0 dB and 1.5 dB over Lg from 5.6 nH to 6.2 nH and Ls from 0.45 nH to 0.65 nH (falls of 2.00 to 2.10 dB at ff_v162_t105_rlow_clow). C_inj went from 36 fF to 50 fF, and then to 53 fF (4.12 um by 6.15 um) with the final Lg of 5.6 nH, to hold tt at -24.0 dB, and its smaller edge share gained about 0.05 dB. The final `make corners` on 2026-12-24 gives -24.06 dB at tt, a fall of 1.97 dB at ff_v162_t105_rlow_clow and a rise of 1.54 dB at ss_v198_t105_rhigh_chigh, so every corner is within the specification's 2 dB, and five corners (all ff with cap low) lie past the 1.8 dB aim. With the revised LO buffer the same day's `make corners` gives a fall of 1.96 dB at the same corner and a rise of 1.55 dB, and four corners (all ff at 105 C with cap low) lie past 1.8 dB.
+
+## 6. With the tuned LO stage
+
+The final `make corners` on 2026-12-25 with the tuned LO stage gives -24.09 dB at tt, a fall of 1.95 dB at ff_v162_t105_rhigh_clow and a rise of 1.52 dB at ss_v198_t105_rhigh_chigh. Four corners, all ff at 105 C with cap low, lie past the 1.8 dB aim (1.85 to 1.95 dB), as before. The LO stage does not enter the coupling, which is the ratio of two paths through the same mixer.
