@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from model.errors import ModelError
-from model.netlist import INJECTED
+from model.netlist import INJECTED, SHUNT_OPEN, SHUNT_RF
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -265,9 +265,11 @@ def phases_body(temp, hold_values, top, currents, gates, levels, holds, harmonic
         if operating_points_only:
             continue
         lines += [f"ac lin 1 {F_IF} {F_IF}", print_complex("split_0", split)]
+        lines += [f"alter @c.xdut.xcore.cshunt_{role}[capacitance]={SHUNT_RF:g}" for role in ("switch_p", "switch_n")]
         lines += [f"ac lin {harmonics} {F_LO} {harmonics * F_LO}", f"let split_z = {split}"]
         lines += [f"let split_{k}_re = real(split_z[{k - 1}])\nlet split_{k}_im = imag(split_z[{k - 1}])\n"
                   f"print split_{k}_re split_{k}_im" for k in range(1, harmonics + 1)]
+        lines += [f"alter @c.xdut.xcore.cshunt_{role}[capacitance]={SHUNT_OPEN:g}" for role in ("switch_p", "switch_n")]
         lines += ["alter @i.xdut.xcore.itest_m3[acmag]=0", f"alter {inject}=1",
                   f"ac lin 1 {F_INJECT} {F_INJECT}", print_complex("inject", "v(if_p) - v(if_n)"),
                   f"alter {inject}=0", "alter @vlo[acmag]=1",

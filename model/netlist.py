@@ -18,6 +18,10 @@ GATE_ENDS = {"m1": 2, "m2": 1, "m3": 1}
 # the switch whose gate takes the injected tone
 INJECTED = "switch_p"
 
+# switch gate shunts of the frozen phases: open, and grounding at the RF
+SHUNT_OPEN = 1e-18
+SHUNT_RF   = 100e-12
+
 
 class Device:
     """One MOSFET instance line of a flat subcircuit."""
@@ -349,6 +353,14 @@ def probed(text, gate_resistors=False, test_currents=False, lo_holds=False, inje
 
     held = {}
     if lo_holds:
+        # The tank floats the switch gates at the RF, but the current that a
+        # gate takes from the tail through its time-varying capacitance lands
+        # at the LO's mixing products, where the coil and the tank MIM hold
+        # the gate low. A frozen phase would see the tank instead, so the
+        # phases' RF analyses ground the gates through these, which stay open
+        # for every other analysis.
+        for role in ("switch_p", "switch_n"):
+            netlist.add("rx_core", f"Cshunt_{role} {roles[role][1].gate} 0 {SHUNT_OPEN}")
         for _, line in netlist.elements("lo_buffer", r"cap_mim"):
             name, top, bottom = line.split()[:3]
             if not {top, bottom} & {"vdd", "vss", "0"} and not {top, bottom} <= {"lo_p", "lo_n"}:

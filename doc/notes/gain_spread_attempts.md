@@ -38,13 +38,13 @@ Once the core was drawn, the sweep moved to its extraction, with Lg of 5.8 nH, L
 
 The tuned LO stage and the larger switches (design notes on the common mode of the LO tank and on the noise figure at ss_hot) first raised the gain, by 1.9 dB at tt with single-ended tank MIMs and by about 0.4 dB with the centre-tapped coil. On the drawn core the hot, low-supply corners gained most, up to 2.1 dB at ff_v162_t105_rhigh_chigh, because the switches' lower Vgs leaves M3 more drain voltage there, and the cold corners with cap low gained nothing, so the least gain moved to ss_v162_tm40_rlow_clow. A run of the LO-alone transient with more LO at that corner (1.27 V against 1.01 V) added only 0.15 dB, so its gain is not set by the LO. The IF load was then trimmed from five 600 ohm units a side to five 553 ohm units (0.7 dB) to bring the least gain back near its earlier level and the highest down with it.
 
-The final `make corners` on 2026-12-25 (extracted core, tuned LO stage, trimmed load) gives the following.
+The final `make corners` on 2026-12-25 (extracted core, tuned LO stage, trimmed load, M3's replica at 1/25.6) gives the following.
 
 | Figure | Before the tuned LO stage | Tuned LO stage |
 |---|---|---|
-| Least gain | 16.55 dB (ff_v162_t105_rlow_chigh) | 16.92 dB (ss_v162_tm40_rlow_clow) |
-| Highest gain | 22.45 dB (ff_cold) | 22.64 dB (ff_cold) |
-| Spread | 5.90 dB | 5.72 dB |
-| Gain at tt | 21.20 dB | 21.08 dB |
+| Least gain | 16.55 dB (ff_v162_t105_rlow_chigh) | 16.88 dB (ss_v162_tm40_rlow_clow) |
+| Highest gain | 22.45 dB (ff_cold) | 22.63 dB (ff_cold) |
+| Spread | 5.90 dB | 5.75 dB |
+| Gain at tt | 21.20 dB | 21.04 dB |
 
-The spread is 0.18 dB narrower than before and the 16.5 dB aim holds with 0.42 dB to spare. The 5.5 dB spread and the 22 dB top are still not met, by 0.22 dB and 0.64 dB.
+The spread is 0.15 dB narrower than before and the 16.5 dB aim holds with 0.38 dB to spare. The 5.5 dB spread and the 22 dB top are still not met, by 0.25 dB and 0.63 dB.
