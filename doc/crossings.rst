@@ -539,10 +539,87 @@ The blocks' short benches were run at every sweep corner on the extracted core b
      - 0.11 dB
      - ff_v162_t105_rlow_chigh
 
-8. Corners in CI
+8. Tuned LO stage over the sweep
+--------------------------------
+
+The LO buffer's second stage was then given a tuned load that drives the switch gates directly, the switches six times the gate area, the IF load five 553 ohm units a side and M3's replica 1/25.6 (design notes on the noise figure at ss_hot, on the common mode of the LO tank and on the gain spread attempts). ``make corners`` on 2026-12-25 ran the extracted core with these, and all 130 runs of conversion gain and loopback completed. The least gain is 16.88 dB at ss_v162_tm40_rlow_clow, the highest 22.63 dB at ff_cold, and the spread 5.75 dB. M3's least headroom is 0.539 V (fs_v162_t105_rhigh_clow) and the least LO swing 0.918 V (sf_v162_tm40_rlow_clow). The loopback reads -24.09 dB at tt, falls 1.95 dB at ff_v162_t105_rhigh_clow and rises 1.52 dB at ss_v198_t105_rhigh_chigh, and four ff corners at 105 C with cap low lie past the 1.8 dB aim. doc/corners_table.py typed the table out from build/corners/corners.csv.
+
+.. csv-table::
+   :header: "Corner", "Gain (dB)", "M3 Vds (V)", "LO swing (V)", "Loopback (dB)", "From tt (dB)"
+   :widths: 34, 12, 12, 12, 14, 12
+
+   tt, 21.04, 0.739, 1.440, -24.09, 0.00
+   ss_v162_tm40_rlow_clow, 16.88, 0.604, 0.958, -25.53, -1.44
+   ss_v162_tm40_rlow_chigh, 17.84, 0.643, 1.259, -22.70, 1.39
+   ss_v162_tm40_rhigh_clow, 19.41, 0.599, 0.965, -25.52, -1.43
+   ss_v162_tm40_rhigh_chigh, 20.36, 0.639, 1.268, -22.70, 1.40
+   ss_v162_t105_rlow_clow, 17.20, 0.556, 1.409, -25.38, -1.29
+   ss_v162_t105_rlow_chigh, 18.17, 0.592, 1.787, -22.64, 1.45
+   ss_v162_t105_rhigh_clow, 19.48, 0.553, 1.411, -25.38, -1.29
+   ss_v162_t105_rhigh_chigh, 20.40, 0.584, 1.774, -22.64, 1.45
+   ss_v198_tm40_rlow_clow, 17.35, 0.895, 1.009, -25.45, -1.36
+   ss_v198_tm40_rlow_chigh, 18.40, 0.937, 1.334, -22.64, 1.45
+   ss_v198_tm40_rhigh_clow, 19.87, 0.889, 1.016, -25.44, -1.35
+   ss_v198_tm40_rhigh_chigh, 20.91, 0.932, 1.344, -22.64, 1.46
+   ss_v198_t105_rlow_clow, 17.58, 0.835, 1.603, -25.30, -1.21
+   ss_v198_t105_rlow_chigh, 18.55, 0.882, 2.104, -22.57, 1.52
+   ss_v198_t105_rhigh_clow, 19.88, 0.824, 1.616, -25.30, -1.21
+   ss_v198_t105_rhigh_chigh, 20.83, 0.869, 2.102, -22.57, 1.52
+   ff_v162_tm40_rlow_clow, 18.12, 0.617, 0.948, -25.83, -1.74
+   ff_v162_tm40_rlow_chigh, 19.12, 0.650, 1.251, -22.89, 1.20
+   ff_v162_tm40_rhigh_clow, 20.62, 0.612, 0.953, -25.82, -1.73
+   ff_v162_tm40_rhigh_chigh, 21.62, 0.646, 1.257, -22.89, 1.21
+   ff_v162_t105_rlow_clow, 17.28, 0.555, 1.507, -26.04, -1.95
+   ff_v162_t105_rlow_chigh, 17.94, 0.589, 1.892, -23.03, 1.06
+   ff_v162_t105_rhigh_clow, 19.54, 0.551, 1.510, -26.04, -1.95
+   ff_v162_t105_rhigh_chigh, 20.11, 0.578, 1.865, -23.01, 1.08
+   ff_v198_tm40_rlow_clow, 18.99, 0.907, 0.992, -25.73, -1.64
+   ff_v198_tm40_rlow_chigh, 20.20, 0.944, 1.317, -22.87, 1.22
+   ff_v198_tm40_rhigh_clow, 21.44, 0.907, 0.993, -25.72, -1.62
+   ff_v198_tm40_rhigh_chigh, 22.63, 0.944, 1.320, -22.86, 1.23
+   ff_v198_t105_rlow_clow, 18.07, 0.833, 1.636, -25.94, -1.85
+   ff_v198_t105_rlow_chigh, 18.92, 0.877, 2.134, -23.02, 1.07
+   ff_v198_t105_rhigh_clow, 20.34, 0.826, 1.648, -25.95, -1.86
+   ff_v198_t105_rhigh_chigh, 21.11, 0.868, 2.116, -23.00, 1.09
+   sf_v162_tm40_rlow_clow, 17.19, 0.634, 0.918, -25.72, -1.63
+   sf_v162_tm40_rlow_chigh, 18.15, 0.669, 1.209, -22.80, 1.30
+   sf_v162_tm40_rhigh_clow, 19.71, 0.629, 0.922, -25.71, -1.62
+   sf_v162_tm40_rhigh_chigh, 20.67, 0.665, 1.216, -22.79, 1.30
+   sf_v162_t105_rlow_clow, 17.51, 0.579, 1.445, -25.58, -1.49
+   sf_v162_t105_rlow_chigh, 18.36, 0.615, 1.846, -22.71, 1.38
+   sf_v162_t105_rhigh_clow, 19.81, 0.572, 1.449, -25.58, -1.49
+   sf_v162_t105_rhigh_chigh, 20.62, 0.604, 1.831, -22.70, 1.39
+   sf_v198_tm40_rlow_clow, 17.91, 0.928, 0.962, -25.64, -1.55
+   sf_v198_tm40_rlow_chigh, 19.00, 0.967, 1.276, -22.76, 1.33
+   sf_v198_tm40_rhigh_clow, 20.39, 0.927, 0.964, -25.63, -1.54
+   sf_v198_tm40_rhigh_chigh, 21.46, 0.965, 1.280, -22.75, 1.34
+   sf_v198_t105_rlow_clow, 17.97, 0.857, 1.578, -25.50, -1.41
+   sf_v198_t105_rlow_chigh, 18.89, 0.896, 2.085, -22.66, 1.43
+   sf_v198_t105_rhigh_clow, 20.28, 0.848, 1.590, -25.50, -1.41
+   sf_v198_t105_rhigh_chigh, 21.16, 0.888, 2.079, -22.65, 1.44
+   fs_v162_tm40_rlow_clow, 17.41, 0.587, 0.991, -25.61, -1.51
+   fs_v162_tm40_rlow_chigh, 18.21, 0.625, 1.303, -22.70, 1.39
+   fs_v162_tm40_rhigh_clow, 19.93, 0.583, 0.998, -25.60, -1.50
+   fs_v162_tm40_rhigh_chigh, 20.71, 0.621, 1.312, -22.69, 1.40
+   fs_v162_t105_rlow_clow, 17.30, 0.541, 1.459, -25.52, -1.42
+   fs_v162_t105_rlow_chigh, 18.00, 0.575, 1.834, -22.67, 1.43
+   fs_v162_t105_rhigh_clow, 19.54, 0.539, 1.456, -25.52, -1.42
+   fs_v162_t105_rhigh_chigh, 20.19, 0.569, 1.813, -22.66, 1.43
+   fs_v198_tm40_rlow_clow, 18.02, 0.877, 1.040, -25.54, -1.44
+   fs_v198_tm40_rlow_chigh, 18.96, 0.918, 1.377, -22.67, 1.42
+   fs_v198_tm40_rhigh_clow, 20.53, 0.873, 1.047, -25.53, -1.43
+   fs_v198_tm40_rhigh_chigh, 21.45, 0.913, 1.387, -22.66, 1.43
+   fs_v198_t105_rlow_clow, 17.73, 0.819, 1.651, -25.44, -1.35
+   fs_v198_t105_rlow_chigh, 18.49, 0.868, 2.154, -22.61, 1.48
+   fs_v198_t105_rhigh_clow, 19.99, 0.809, 1.663, -25.44, -1.35
+   fs_v198_t105_rhigh_chigh, 20.74, 0.855, 2.142, -22.60, 1.49
+
+The blocks' short benches at the same 65 corners (``make corners`` on the same day) give a worst S11 of -10.96 dB (ff_v162_t105_rlow_clow), a least mu of 1.028 (ss_v198_tm40_rlow_chigh), a greatest mirror error of 8.47% (sf_v162_tm40_rlow_clow), a greatest monitor shift of 0.91% (ss_v162_tm40_rhigh_clow), a greatest injector noise figure of 0.113 dB (ff_v162_t105_rlow_chigh) and a greatest device voltage of 1.77 V (fs_v198_t105_rhigh_chigh). The model bench at the same corners (``make model_corners``) gives noise figures up to 8.17 dB (ff_v162_t105_rlow_clow), a least IIP3 of -11.52 dBm and a gain error up to 1.40 dB (ff_v162_t105_rhigh_chigh).
+
+9. Corners in CI
 ----------------
 
-signoff/crossings.toml holds tt and the worst corner of each row of section 7, on the extracted core, since each of these is at least as bad as every earlier crossing in every row that it held. ff_cold of the specification is the sweep's highest gain and keeps its name. The second least gain is kept beside the least, because the two lie 0.05 dB apart (0.03 dB with the first buffer) and mismatch can swap them, and both ss corners at 1.98 V with res and cap high are held for the loopback rise, which two earlier sweeps placed at either temperature. The first buffer's worst corners of M3's headroom and of the LO swing stay, and the revised buffer's were added beside them.
+signoff/crossings.toml holds tt and the worst corner of each row of sections 7 and 8, on the extracted core, since each of these is at least as bad as every earlier crossing in every row that it held. ff_cold of the specification is the sweep's highest gain and keeps its name. The second least gain is kept beside the least, because the two lie 0.05 dB apart (0.03 dB with the first buffer) and mismatch can swap them, and both ss corners at 1.98 V with res and cap high are held for the loopback rise, which two earlier sweeps placed at either temperature. The first buffer's worst corners of M3's headroom and of the LO swing stay, and the revised buffer's were added beside them.
 
 .. list-table::
    :header-rows: 1
@@ -551,10 +628,14 @@ signoff/crossings.toml holds tt and the worst corner of each row of section 7, o
      - Row it holds
    * - tt
      - the loopback's typical value
+   * - ss_v162_tm40_rlow_clow
+     - least gain with the tuned LO stage, and the 20 mismatch samples of the gain
+   * - ff_v162_t105_rhigh_clow
+     - loopback fall with the tuned LO stage
    * - ff_v162_t105_rlow_chigh
-     - least gain, and the 20 mismatch samples of the gain
+     - least gain of the revised buffer
    * - ff_v162_t105_rlow_clow
-     - second least gain, loopback fall
+     - second least gain and loopback fall of the revised buffer, and the model's worst noise figure with the tuned LO stage
    * - ff_cold (ff_v198_tm40_rhigh_chigh)
      - greatest gain
    * - ss_v198_t105_rhigh_chigh
@@ -569,10 +650,14 @@ signoff/crossings.toml holds tt and the worst corner of each row of section 7, o
      - least M3 drain-source voltage of the revised buffer
    * - ss_v162_t105_rhigh_clow
      - least LO swing of the revised buffer
+   * - fs_v198_t105_rlow_chigh, ff_v198_t105_rlow_chigh
+     - largest device voltages of the tuned LO stage, with ff_cold and both ss corners at 1.98 V
 
 ``signoff run signoff/crossings.toml`` on 2026-12-24 passed with the first eight corners and the first buffer (spread 5.75 dB, loopback fall 1.97 dB and rise 1.54 dB, the 20 mismatch samples at ff_v162_t105_rlow_chigh from 16.34 to 16.75 dB). The last clean-clone CI run on 2026-12-24, with all ten corners and the revised buffer, passed and gave the same figures as section 7 at these corners (spread 5.90 dB, loopback fall 1.96 dB and rise 1.55 dB, M3's least headroom 0.413 V, least LO swing 0.897 V), with the 20 mismatch samples from 16.36 to 16.65 dB. The schematic's set of section 6 failed on the loopback fall (2.16 dB). The corners of sections 1 to 3 are no longer in that configuration.
 
-9. Not run yet
---------------
+With the tuned LO stage and all fourteen corners, the clean-clone CI run of 2026-12-25 passed with the figures of section 8 at these corners (least gain 16.88 dB, spread 5.75 dB, loopback fall 1.95 dB and rise 1.52 dB, M3's least headroom 0.539 V, least LO swing 0.918 V, largest device voltage 1.76 V, noise figure 8.17 dB), with the 20 mismatch samples at ss_v162_tm40_rlow_clow from 16.28 to 17.34 dB.
 
-The runs at every sweep corner that the project needs have been made: the model bench ran at all 64 (datasheet, section on the noise figure), and the runs with a temperature-independent reference current were made at the specification's four corners and are in the datasheet's application note. The two-tone and mode-change runs were made at tt and at one further corner each (datasheet, sections on linearity and on the modes), and not over the sweep.
+10. Not run yet
+---------------
+
+The runs at every sweep corner that the project needs have been made with the tuned LO stage: conversion gain, loopback and the blocks' short benches (section 8), and the model bench at all 64 (datasheet, section on the noise figure). The runs with a temperature-independent reference current, the two-tone run and the mode-change run were made with the revised buffer before the tuned LO stage (datasheet, application note and sections on linearity and on the modes), and have not been made again on it. None of them was run over the sweep.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before design work started. Each finding is kept below with the fix that was made and the run or test that covers it. Figures come from ``signoff run signoff/dolmen_rx.toml`` on 2026-12-24, on the schematic, unless another run is named. Section 3 is from the extracted core.
+The plan was reviewed by reading and hand calculation before design work started. Each finding is kept below with the fix that was made and the run or test that covers it. Figures come from ``signoff run signoff/dolmen_rx.toml`` on 2026-12-24, on the schematic, unless another run is named. Sections 3 and 4 are from the extracted core.
 
 1. Findings
 -----------
@@ -153,3 +153,73 @@ A reading of the first whole circuit found the cases below, which were run on th
      - blocks conv_gain and the spread
      - The fall comes from gm per unit current at 105 C (the PTAT reference raises the currents 1.26 times while mobility falls), M3's drain voltage at 1.62 V, and the tank at the cap corners. Ls of 0.55 nH, the retuned Lg and Ld and a faster LO buffer lift the least gain to 16.61 dB on the drawn core with a spread of 5.75 dB. The 16.5 dB aim is met, and the 5.5 dB aim is not, and the attempts are recorded in the note on the gain spread attempts.
      - signoff/crossings.toml (rows crossing_gain and crossing_gain_mismatch, goal crossing_spread_db). The 20 mismatch samples at the least corner range from 16.34 to 16.75 dB.
+
+4. The noise revision
+---------------------
+
+The first revision of the noise figure (current bled into the tail) was read by hand, and its failing cases were run on the schematic core with ideal probes that are not part of the design (a 1 mV, 3 MHz source in series with a switch gate, a current drawn into the tail, a capacitor on the tail). The architecture was then rewritten around a tuned LO stage driving the switch gates directly, read again, and tried once with trial sizes. The cases below are those of the design review of the architecture, section 3, that this revision answers. B1, B4, B7 and B8 concern the input range, the power by block and the release documents and are not yet covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B2
+     - 1 mA bled into the tail lowered the measured gate-to-IF transfer by only 1.75 to 2.0 dB, so the worst sweep corner would still read about 11.7 dB.
+     - blocks noise_figure
+     - No bleed. The second LO stage has a tuned load, a centre-tapped coil tapped at vdd, and its drains drive the switch gates directly, so the 3 kohm returns and the coupling MIMs are gone and the gates see the coil's few ohms at the IF. The switches have six times the gate area.
+     - ``make model_corners``: the noise figure is at most 8.17 dB (ff_v162_t105_rlow_clow) against 12.79 dB before, and 6.28 dB at tt, so every corner holds the 9.5 dB aim (2026-12-25, extracted core).
+   * - B3
+     - A budget that scales every share as (I_sw / S)^2 overstates what a smaller switched current buys.
+     - costs noise margin
+     - Each source is budgeted by its own path. The model prints the shares of the switches, their gate resistance, the tank coil, the LO buffer and the loads apart.
+     - The model's shares at every sweep corner (noise_sources.csv of each run). At ff_v162_t105_rlow_clow the two switches hold 1.03 of the noise factor, the LO buffer 0.07 and the tank coil under 0.01, in units of the antenna's own share.
+   * - B5
+     - The frozen-phase transfer from a switch gate misses the tail's capacitance and the mean switch current, so the model could read the noise up to 2 dB low.
+     - misleads noise_figure
+     - The model bench runs an injection transient at each corner (1 mV, 3 MHz in series with one switch gate, RF off) and scales the low-frequency noise of every source at the switch gates by the injected transfer over the frozen phases' own. The injection reads slightly under the frozen phases, not 2 dB over, because the frozen average also holds the phases with one switch fully on, where M3's output conductance passes 0.15 to 0.19 V/V. The injected figure is used.
+     - The model bench at each CI corner prints switching_transfer_vv and switching_transfer_ratio_db. -0.26 dB at tt, +0.02 dB at ss_cold, -0.45 dB at ss_hot and -0.55 dB at ff_cold (`signoff sim signoff/dolmen_rx.toml model` on 2026-12-25).
+   * - B6
+     - A bleeder from vdd would leave saturation at the LO peaks.
+     - none
+     - Not a fault, and the design has no bleeder.
+     - The review's injection runs.
+   * - C1
+     - With the gates DC-coupled to the coil, holding each frozen phase through coupling MIMs makes every phase a crossing, so eta goes to zero.
+     - blocks model_gain, noise_figure and iip3
+     - Each phase is held by a DC source in series with each half of the tank coil, set from the gate's transient voltage less vdd and corrected once for the coil's I R, with lo_in at the level whose second-stage split matches the transient's. The gates land within 0.3 mV of the transient. At the split's extremes lo_in cannot reach the transient's split at DC, which moves only the LO buffer's own noise state (0.005 of the noise factor or less).
+     - The model's gain_error_db: 0.24 to 0.66 dB at the four corners of the specification, and up to 1.40 dB at the hot, fast corners of the sweep, which signoff/pending lists (design note on the model gain at the hot corners).
+   * - C2
+     - A row holding the frozen-phase transfer within 1 dB of the injected one, or a ratio applied to every source behind M3, would fail or mislead.
+     - blocks that row, or misleads noise_figure
+     - No such row. Only the low-frequency noise at the switch gates takes the injected transfer. The IF loads keep their frozen-phase figures, and the switches' white noise keeps its power average over the phases, since it folds in from every LO harmonic's sidebands.
+     - The model bench's printed ratio at each CI corner.
+   * - C3
+     - Four times the switches' area leaves the switching-instant shares over their budget of 2.5 at the worst corner.
+     - costs noise margin
+     - The switches are 96 um by 0.6 um in 24 fingers each, six times the first pair's area. The switch replica in the bias has the same W/L ratio to the switches as before (6 um by 0.6 um), so M3's drain still tracks it.
+     - ``make model_corners``: the switching-instant shares are 1.1 at the worst corner against their budget of 2.5. bias: mirror error at most 8.47% over the sweep (sf_v162_tm40_rlow_clow), after M3's replica went to 1/25.6.
+   * - C4
+     - Half of 1.75 mA leaves the LO at 0.79 to 0.84 V at ss_cold and ff_cold.
+     - costs the LO swing row's margin
+     - The second stage has 20 reference copies (2 mA at tt). The tank MIM keeps the resonance above the LO at both cap corners (design note on the edge of the LO tank's tuning).
+     - conv_gain's lo_swing_v over the sweep: least 0.918 V at sf_v162_tm40_rlow_clow, 1.44 V at tt.
+   * - C5
+     - The larger switches' gate resistance loads the tank, and neither the models nor the merged extraction hold it, so the LO swing would read high.
+     - misleads lo_swing_v and the slope
+     - Every finger is fed from both ends through poly bars and metal 4 tracks (1.98 and 2.02 ohm per switch from the drawn geometry, design note on the switching pair's gate feed). rx_top holds 2.0 ohm in series with each switch gate, so every bench reads the LO beyond it.
+     - lo_step and conv_gain read lo_swing_v at the core's LO ports, behind the gate resistance.
+   * - C6
+     - The tank swings the second stage's drains about 0.6 V above vdd, which put 2.35 V across M9 and M10 at 1.98 V and 105 C.
+     - blocks the device-voltage budget
+     - Cascodes M12 and M13 with their gates at vdd carry the swing, and the pair's gates sit at 0.78 vdd (design note on the device voltages of the tuned LO stage).
+     - device_voltage in signoff/crossings.toml at its five 1.98 V corners, at most 1.95 V. The sweep's largest is 1.77 V, across a cascode at fs_v198_t105_rhigh_chigh.
+   * - C7
+     - The larger switches raised the gain, more at the highest corner, and widened the spread by about 1.3 dB.
+     - blocks the spread row
+     - The tank's common mode was the cause (design note on the common mode of the LO tank), so the coil is centre-tapped and the tank MIM differential. The IF load was then trimmed to five 553 ohm units a side to bring the gain back to its earlier centre.
+     - ``make corners``: least gain 16.88 dB (ss_v162_tm40_rlow_clow), highest 22.63 dB (ff_cold), spread 5.75 dB against 5.90 dB before. The 5.5 dB aim is not met (signoff/pending, design note on the gain spread attempts).

@@ -13,7 +13,7 @@ dolmen-rx is a 2.45 GHz receive front end for a Bluetooth-class radio on SKY130.
  iref ──[ bias ]── vb_lna, vb_cas (lna, injector), vb_gm (gm_stage), vb_lo (lo_buffer)
 ```
 
-The LNA works into a low-impedance tank at d2, loaded by the coil's loss and by the transconductor's input, so it gives about 17 dB to M3's gate at tt on the drawn core and the mixer the rest. The input width W1 sits at the minimum of the LNA noise figure with the cascode counted, and the transconductor width W3 at the maximum of the gain to its drain at a fixed 3 mA, where its gate loading of the tank is traded against its transconductance. The two curves are in doc/lna_sizing.png and doc/gm_sizing.png, drawn by doc/plot_sizing.py from the lna_sizing and gm_sizing runs at tt that `make plots` made on 2026-12-24 (schematic). The noise figure there is the LNA's to d2, referred to a 290 K source.
+The LNA works into a low-impedance tank at d2, loaded by the coil's loss and by the transconductor's input, so it gives about 17 dB to M3's gate at tt on the drawn core and the mixer the rest. The input width W1 sits at the minimum of the LNA noise figure with the cascode counted, and the transconductor width W3 at the maximum of the gain to its drain at a fixed 3 mA, where its gate loading of the tank is traded against its transconductance. The two curves are in doc/lna_sizing.png and doc/gm_sizing.png, drawn by doc/plot_sizing.py from the lna_sizing and gm_sizing runs at tt made on 2026-12-25 (schematic), as `make plots` runs them. The noise figure there is the LNA's to d2, referred to a 290 K source.
 
 ## 2. Layout
 
@@ -37,66 +37,69 @@ The picture is drawn by doc/plot_layout.py from the GDS that `make layout` built
 
 ## 3. Results
 
-The table gives every row of the specification with its worst figure over the specification's four corners (tt; ss_cold ss 1.62 V -40 C res and cap low; ss_hot ss 1.62 V 105 C res and cap high; ff_cold ff 1.98 V -40 C res and cap high), and in its last column the worst over the 64-corner sweep and tt, which sets the margins (`make corners` and `make model_corners` on 2026-12-24, revised LO buffer; the source is the same as the row's). A row marked not swept was run only at its configuration's corners or at tt. The core rows run on the extracted core, with the LO buffer and the bias network on their schematics, from `signoff run signoff/dolmen_rx.toml` in the CI run (`.ci/run` on a clean clone) of 2026-12-24. The two sizing rows run on the block schematics, since they sweep the widths. The model's rows come from the model bench of the same run, and the noise figure is an estimate from .noise.
+The table gives every row of the specification with its worst figure over the specification's four corners (tt; ss_cold ss 1.62 V -40 C res and cap low; ss_hot ss 1.62 V 105 C res and cap high; ff_cold ff 1.98 V -40 C res and cap high), and in its last column the worst over the 64-corner sweep and tt, which sets the margins (`make corners` and `make model_corners` on 2026-12-25, tuned LO stage; the source is the same as the row's). A row marked not swept was run only at its configuration's corners or at tt. The core rows run on the extracted core, with the LO buffer and the bias network on their schematics, from `signoff run signoff/dolmen_rx.toml` in the CI run (`.ci/run` on a clean clone) of 2026-12-25. The two sizing rows run on the block schematics, since they sweep the widths. The model's rows come from the model bench of the same run, and the noise figure is an estimate from .noise.
 
 | Row | Limit | Worst | Where | Source | Worst over the 64-corner sweep |
 |---|---|---|---|---|---|
-| Conversion gain, whole circuit at tt | 16 dB or more | 21.2 dB | tt | extracted core | not swept |
-| Conversion gain, every corner | 16 dB or more | 17.4 dB | ss_cold | extracted core | 16.55 dB, ff_v162_t105_rlow_chigh |
-| Gain spread over the corners | 6 dB or less | 5.0 dB | 17.4 to 22.4 dB | extracted core | 5.90 dB |
+| Conversion gain, whole circuit at tt | 16 dB or more | 21.04 dB | tt | extracted core | not swept |
+| Conversion gain, every corner | 16 dB or more | 16.88 dB | ss_cold | extracted core | 16.88 dB, ss_v162_tm40_rlow_clow (ss_cold) |
+| Gain spread over the corners | 6 dB or less | 5.75 dB | 16.88 to 22.63 dB | extracted core | 5.75 dB |
 | S11, 2.40 to 2.48 GHz | -7 dB or better | -12.3 dB | ss_cold | extracted core | -11.0 dB, ff_v162_t105_rlow_clow |
-| LNA stability, least mu, 0.1 to 10 GHz | 1 or more | 1.031 | ss_hot, at 10 GHz | extracted core | 1.031, ss_v162_tm40_rlow_chigh |
-| SSB noise figure (estimate) | 10 dB or less | 10.94 dB, not met | ss_hot (7.26 dB at tt) | model | 12.79 dB, not met, ff_v162_t105_rhigh_clow |
-| IIP3, IM3 at 1 MHz | -18 dBm or more | -15.1 dBm | ss_hot | model | -15.10 dBm, fs_v162_t105_rhigh_chigh |
-| Model gain against transistors | 1 dB or less | 0.31 dB | tt | model | 0.54 dB, ss_v198_tm40_rlow_chigh |
-| Loopback coupling at tt | -24 dB by design | -24.1 dB | tt | extracted core | not swept |
-| Loopback, rise and fall from tt | 2 dB or less | 1.47 dB, 1.47 dB | ss_hot, ss_cold | extracted core | 1.55 dB, 1.96 dB, ss_v198_t105_rhigh_chigh, ff_v162_t105_rlow_clow |
-| Power at 1.8 V, 27 C, tt | 22 mW or less | 21.5 mW | tt | extracted core | not swept |
+| LNA stability, least mu, 0.1 to 10 GHz | 1 or more | 1.029 | ss_hot, at 10 GHz | extracted core | 1.028, ss_v198_tm40_rlow_chigh |
+| SSB noise figure (estimate) | 10 dB or less | 7.19 dB | ss_hot (6.28 dB at tt) | model | 8.17 dB, ff_v162_t105_rlow_clow |
+| IIP3, IM3 at 1 MHz | -18 dBm or more | -11.52 dBm | ff_cold | model | -11.52 dBm, ff_cold |
+| Model gain against transistors | 1 dB or less | 0.66 dB | ss_hot | model | 1.40 dB, not met at seven corners, ff_v162_t105_rhigh_chigh |
+| Loopback coupling at tt | -24 dB by design | -24.09 dB | tt | extracted core | not swept |
+| Loopback, rise and fall from tt | 2 dB or less | 1.45 dB, 1.44 dB | ss_hot, ss_cold | extracted core | 1.52 dB, 1.95 dB, ss_v198_t105_rhigh_chigh, ff_v162_t105_rhigh_clow |
+| Power at 1.8 V, 27 C, tt | 22 mW or less | 20.35 mW | tt | extracted core | not swept |
 | LNA width, noise figure over the sweep's least | 0.1 dB or less | 0.00 dB | tt | block schematics | not swept |
-| Transconductor width, gain below the sweep's most | 0.2 dB or less | 0.03 dB | tt | block schematics | not swept |
+| Transconductor width, gain below the sweep's most | 0.2 dB or less | 0.00 dB | tt | block schematics | not swept |
 | Injector's added noise figure (stretch) | 0.3 dB or less | 0.09 dB | ss_hot | block schematics | 0.11 dB, ff_v162_t105_rlow_chigh |
-| LO feedthrough at the IF, 20 mismatch samples (reported) | none | -23.3 to -21.6 dBV | tt | extracted core | not swept |
+| LO feedthrough at the IF, 20 mismatch samples (reported) | none | -22.3 to -20.8 dBV | tt | extracted core | not swept |
 
-The noise figure misses the specification at ss_hot, where the switching pair's flicker noise during its transitions and the switch-gate returns lead, and it stays in signoff/pending with the attempts in the design note on the noise figure at ss_hot. The highest gain, 22.45 dB at ff_cold, lies over the printed 22 dB of the gain_top row, which gates nothing. The model agrees with the two-tone transistor run within 0.6 dB at tt and ss_hot (design note on the two-tone run). The project holds its own rows as well, taken from the budgets and the design review, from the same run.
+Every row of the specification is met at its four corners. The highest gain, 22.63 dB at ff_cold, lies over the printed 22 dB of the gain_top row, which gates nothing. Over the sweep the model's gain is more than 1 dB from the transistors at seven corners at 105 C, and signoff/pending lists it (design note on the model gain at the hot corners). The two-tone transistor run has not been made again with the tuned LO stage (design note on the two-tone run). The project holds its own rows as well, taken from the budgets and the design review, from the same run.
 
 | Row | Limit | Worst | Where | Source | Worst over the 64-corner sweep |
 |---|---|---|---|---|---|
-| Mirror error of M1 and M3, corner supply, 1.62 V and 1.98 V | 10% or less | 7.0% | ff_cold | extracted core | 8.2%, fs_v162_tm40_rhigh_clow |
-| Mirror error over 20 mismatch samples, mean and three sigma (printed) | 10% | -3.3% to 19.5% | tt | extracted core | not swept |
-| LO at the switch gates, smaller differential peak | 0.8 V or more | 0.90 V | ss_hot | extracted core | 0.897 V, ss_v162_t105_rhigh_clow |
-| Least M3 drain-source voltage | 0.3 V or more | 0.43 V | ss_hot | extracted core | 0.413 V, fs_v162_t105_rlow_chigh |
+| Mirror error of M1 and M3, corner supply, 1.62 V and 1.98 V | 10% or less | 7.1% | ff_cold | extracted core | 8.5%, sf_v162_tm40_rlow_clow |
+| Mirror error over 20 mismatch samples, mean and three sigma (printed) | 10% | -0.7% to 16.3% | tt | extracted core | not swept |
+| LO at the switch gates, smaller differential peak | 0.8 V or more | 0.95 V | ss_cold | extracted core | 0.918 V, sf_v162_tm40_rlow_clow |
+| Least M3 drain-source voltage | 0.3 V or more | 0.58 V | ss_hot | extracted core | 0.539 V, fs_v162_t105_rhigh_clow |
 | LNA current change in monitor mode | 1% or less | 0.84% | ss_cold | extracted core | 0.91%, ss_v162_tm40_rhigh_clow |
-| LNA gain to M3's gate (printed) | none | 14.9 to 17.2 dB | | extracted core | not swept |
-| Least mu from 1 to 5 GHz (printed) | none | 1.044 | | extracted core | not swept |
-| IF offset over 20 mismatch samples, mean and sigma (printed) | none | 1.12 mV, 1.61 mV | tt | extracted core | not swept |
-| IF shift from a 1 mV LO input step (printed) | none | 0.004 to 0.046 mV | | extracted core | not swept |
+| LNA gain to M3's gate (printed) | none | 14.9 to 17.4 dB | | extracted core | not swept |
+| Least mu from 1 to 5 GHz (printed) | none | 1.043 | | extracted core | not swept |
+| IF offset over 20 mismatch samples, mean and sigma (printed) | none | -0.82 mV, 1.05 mV | tt | extracted core | not swept |
+| IF shift from a 1 mV LO input step (printed) | none | -0.004 to 0.000 mV | | extracted core | not swept |
 
-A second configuration, signoff/crossings.toml, holds the conversion gain, M3's headroom, the LO swing and the loopback window at the worst corner of each row over a sweep of all 64 combinations of process (ss, ff, sf, fs), supply, temperature, res and cap, run on the extracted core by `make corners` with the first LO buffer and again with the revised one (2026-12-24); it keeps the worst corners of both. It also holds 20 mismatch samples of the gain at the corner of least gain, every one at 16 dB or more (16.36 to 16.65 dB). `signoff run signoff/crossings.toml` in the same CI run passed with the following figures.
+A second configuration, signoff/crossings.toml, holds the conversion gain, M3's headroom, the LO swing and the loopback window at the worst corner of each row over a sweep of all 64 combinations of process (ss, ff, sf, fs), supply, temperature, res and cap, run on the extracted core by `make corners` with each LO buffer in turn (2026-12-24 and 2026-12-25); it keeps the worst corners of all three. It also holds 20 mismatch samples of the gain at the corner of least gain, the largest device voltages of the tuned LO stage at 1.98 V, and the model at the noise figure's worst swept corner. `signoff run signoff/crossings.toml` in the same CI run passed with the following figures.
 
-| Row | Limit | Worst | Where | Source | Worst over the 64-corner sweep |
-|---|---|---|---|---|---|
-| Conversion gain, sweep's worst corners | 16 dB or more | 16.55 dB | ff_v162_t105_rlow_chigh | extracted core |
-| Conversion gain, 20 mismatch samples there | 16 dB or more | 16.36 dB | sample 5 | extracted core |
-| Gain spread | 6 dB or less | 5.90 dB | 16.55 to 22.45 dB | extracted core |
-| Loopback, rise and fall from tt | 2 dB or less | 1.55 dB, 1.96 dB | ss_v198_t105_rhigh_chigh, ff_v162_t105_rlow_clow | extracted core |
-| Least M3 drain-source voltage | 0.3 V or more | 0.413 V | fs_v162_t105_rlow_chigh | extracted core |
-| LO swing | 0.8 V or more | 0.897 V | ss_v162_t105_rhigh_clow | extracted core |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Conversion gain, sweep's worst corners | 16 dB or more | 16.88 dB | ss_v162_tm40_rlow_clow | extracted core |
+| Conversion gain, 20 mismatch samples there | 16 dB or more | 16.28 dB | sample 8 (16.28 to 17.34 dB) | extracted core |
+| Gain spread | 6 dB or less | 5.75 dB | 16.88 to 22.63 dB | extracted core |
+| Loopback, rise and fall from tt | 2 dB or less | 1.52 dB, 1.95 dB | ss_v198_t105_rhigh_chigh, ff_v162_t105_rhigh_clow | extracted core |
+| Least M3 drain-source voltage | 0.3 V or more | 0.539 V | fs_v162_t105_rhigh_clow | extracted core |
+| LO swing | 0.8 V or more | 0.918 V | sf_v162_tm40_rlow_clow | extracted core |
+| Largest gate-source, gate-drain or drain-source voltage of M4, M5 and the LO stage's pair and cascodes | 1.95 V or less | 1.76 V | fs_v198_t105_rlow_chigh | extracted core |
+| SSB noise figure (estimate) | 10 dB or less | 8.17 dB | ff_v162_t105_rlow_clow | model |
 
-Over the whole sweep (`make corners` on 2026-12-24, extracted core, revised LO buffer) the blocks' short benches are worst as the following table gives. The LO buffer enters none of these benches; the bias network, whose copies for the buffer were revised with it, enters the mirror and monitor rows. The sweep with the first buffer gave the same worst figures at the same corners.
+Over the whole sweep (`make corners` on 2026-12-25, extracted core, tuned LO stage) the blocks' short benches are worst as the following table gives.
 
 | Row | Limit | Worst over the sweep | Where | Source |
 |---|---|---|---|---|
 | S11, 2.40 to 2.48 GHz | -7 dB or better | -11.0 dB | ff_v162_t105_rlow_clow | extracted core |
-| Least mu, 0.1 to 10 GHz | 1 or more | 1.031 | ss_v162_tm40_rlow_chigh | extracted core |
-| Mirror error of M1 and M3 | 10% or less | 8.2% | fs_v162_tm40_rhigh_clow, 1.98 V | extracted core |
+| Least mu, 0.1 to 10 GHz | 1 or more | 1.028 | ss_v198_tm40_rlow_chigh | extracted core |
+| Mirror error of M1 and M3 | 10% or less | 8.5% | sf_v162_tm40_rlow_clow | extracted core |
 | LNA current change in monitor mode | 1% or less | 0.91% | ss_v162_tm40_rhigh_clow | extracted core |
 | Injector's added noise figure (stretch) | 0.3 dB or less | 0.11 dB | ff_v162_t105_rlow_chigh | block schematics |
+| Largest device voltage, switches and LO stage | 1.95 V or less | 1.77 V | fs_v198_t105_rhigh_chigh | extracted core |
 
-The model bench at all 64 sweep corners (meas/corners.py on 2026-12-24, as `make model_corners` runs it) gives noise figures up to 12.79 dB (ff_v162_t105_rhigh_clow). Sixteen corners miss 10 dB: fourteen of the sixteen at 1.62 V and 105 C, and the two ff corners at 1.98 V and 105 C with res high (10.37 and 10.07 dB); every cold corner reads 7.76 dB or less. Over the sweep its least IIP3 is -15.10 dBm (fs_v162_t105_rhigh_chigh, with ss_hot within 0.01 dB), and its gain agrees with the transistors within 0.54 dB.
+The model bench at all 64 sweep corners (meas/corners.py on 2026-12-25, as `make model_corners` runs it) gives noise figures up to 8.17 dB (ff_v162_t105_rlow_clow), every corner under the 9.5 dB aim, and every cold corner under 6.6 dB. Over the sweep its least IIP3 is -11.52 dBm (ff_cold).
 
-The drawn core was to keep 0.5 dB over 16 dB at every sweep corner, a spread of about 5.5 dB, the highest gain under 22 dB and the loopback within 1.8 dB of tt. The gain keeps its 0.5 dB at every crossing (16.55 dB at the least). The spread, the highest gain and the loopback's margin are not met, and signoff/pending lists them with their best figures. doc/crossings.rst holds the sweep's table, each row's worst corner and each block's short bench at every sweep corner, and the design notes record the attempts. A third configuration, signoff/rx_core.toml (kind analog), holds the drawn core's DRC and LVS and its S11 at tt, ss_hot and ff_cold, and passed in the same CI run. The datasheet, doc/datasheet.rst, gives every figure with its source and run.
+The drawn core was to keep 0.5 dB over 16 dB at every sweep corner, a spread of about 5.5 dB, the highest gain under 22 dB and the loopback within 1.8 dB of tt. The gain keeps its 0.5 dB at every corner (16.88 dB at the least), though mismatch takes some samples there to 16.28 dB. The spread, the highest gain and the loopback's margin are not met, and signoff/pending lists them with their best figures. doc/crossings.rst holds the sweep's table, each row's worst corner and each block's short bench at every sweep corner, and the design notes record the attempts. A third configuration, signoff/rx_core.toml (kind analog), holds the drawn core's DRC and LVS and its S11 at tt, ss_hot and ff_cold, and passed in the same CI run. The datasheet, doc/datasheet.rst, gives every figure with its source and run.
 
-The CI run took 11 minutes on 8 cores (57 CPU minutes), and its three planted faults (two in circuits, one of which moves the model's IIP3, and one in the layout) were caught. The design has no logic, so there is no logic flow and no logic fault.
+The CI run took 15 minutes on 8 cores (84 CPU minutes). Of its four planted faults (three in circuits and one in the layout), three were caught: the gate coil entered with Ls's value, the LO tank's MIM entered ten times too long, which moves the model's noise figure past its limit, and the layout's crossed finger. The fourth, Lsm written as 0.15 nH, no longer takes the model's IIP3 under its limit with the tuned LO stage, and signoff/pending lists it as a miss. The design has no logic, so there is no logic flow and no logic fault.
 
 Rows and parts that are not met or not built yet are listed in signoff/pending, which CI prints.
 
@@ -119,14 +122,14 @@ Two commands cover normal work, from the project's root. The first runs the whol
     make gain
     make test
 
-`make layout` alone rebuilds the GDS and the merged extraction, and `make corners` runs the 64-corner sweep and the blocks' short benches at every sweep corner (about half an hour with its four parallel runs, outside CI). The following targets make the records that are too long for CI, and their results are in the datasheet (doc/datasheet.rst) and the design notes.
+`make layout` alone rebuilds the GDS and the merged extraction, and `make corners` runs the 64-corner sweep and the blocks' short benches at every sweep corner (about 50 minutes with its four parallel runs, or 30 with eight, outside CI). The following targets make the records that are too long for CI, and their results are in the datasheet (doc/datasheet.rst) and the design notes.
 
 | Target | Runs | CPU |
 |---|---|---|
 | `make two_tone` | two tones at -30 and -40 dBm and one tone, at tt and TWO_TONE_CORNER (ss_hot) | about 9 min |
 | `make mode_change` | test_mon, then test_loop, rising partway through a run, at tt and ff_cold | about 5 min |
 | `make constant_current` | conv_gain at the four corners and power at tt, with a constant and a PTAT reference | about 8 min |
-| `make model_corners` | the model bench at all 64 sweep corners and tt | about 75 min (11 min with seven parallel runs) |
+| `make model_corners` | the model bench at all 64 sweep corners and tt | about 150 min (about 40 min with its four parallel runs) |
 | `make datasheet_plots` | S11 and gain over the band, and the noise shares of the last `signoff run` | about 12 min |
 
 The project needs `signoff`, the sign-off command installed on this machine, along with ngspice, Magic and the SKY130 kit under $PDK_ROOT. signoff builds nothing and judges the benches, rows, DRC and LVS. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The plot scripts need matplotlib, which CI does not use.

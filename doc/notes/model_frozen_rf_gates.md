@@ -2,7 +2,7 @@
 
 ## 1. Observation
 
-The model bench at all 64 sweep corners (meas/corners.py on 2026-12-25, extracted core, tuned LO stage) read the conversion gain up to 3.01 dB under the transistors' conv_gain transient, at ff_v198_t105_rhigh_chigh (18.11 dB against 21.12 dB). Ten corners, all at 105 C and most with cap high, were more than 1 dB off, ss_hot among them at 1.55 dB. Its switching efficiency there was 0.63, against 0.97 from the same phases' current split at the IF.
+A model bench sweep (meas/corners.py on 2026-12-25, extracted core, tuned LO stage, stopped after 38 of the 64 corners for the fix below) read the conversion gain up to 3.01 dB under the transistors' conv_gain transient, at ff_v198_t105_rhigh_chigh (18.11 dB against 21.12 dB). Ten of those corners, all at 105 C and most with cap high, were more than 1 dB off, ss_hot among them at 1.55 dB. Its switching efficiency there was 0.63, against 0.97 from the same phases' current split at the IF.
 
 ## 2. Cause
 

@@ -30,3 +30,13 @@ Outside the drawn core nothing more was found: more LO slope needs more buffer c
 ## 5. Reach of the open route
 
 The shares of the same 64-corner run (noise_sources.csv of each corner, in units of the antenna's own share) bound what a larger switching pair could give. At ss_hot the two switches hold 3.97 of a noise factor of 12.4, so a pair without any noise of its own would read about 9.3 dB there. At ff_v162_t105_rhigh_clow they hold 7.36 of 19.0, the gate returns 4.07 and the LO buffer 2.25, so the same ideal pair would still read about 10.7 dB. Four times the gate area quarters the flicker part; even with all of the switches' shares taken as flicker, that brings ss_hot to about 9.8 dB at best and leaves ff_v162_t105_rhigh_clow near 11.3 dB, before the added gate capacitance slows the LO and raises the other two shares. Closing the row at every sweep corner needs the LO's slope at the crossings raised as well, and the buffer's current for that lies outside the power budget.
+
+## 6. Tuned LO stage
+
+The open route was taken with a tuned LO stage (architecture, section 11). The second stage now drives the switch gates directly through a centre-tapped coil tapped at vdd with a differential MIM, so the 3 kohm returns and the coupling MIMs are gone and the gates see the coil's 11.5 ohm a side and 2 ohm of gate resistance at the IF. The switches have six times the gate area (96 um by 0.6 um each), the second stage draws 20 reference copies, and cascodes keep its devices within the kit's voltages (design notes on the common mode of the LO tank, on the edge of its tuning and on the device voltages of the tuned LO stage). The model now takes the transfer from a switch gate to the IF from an injection transient at each corner.
+
+| Attempt | NF at ss_hot (dB) | Worst NF over the sweep (dB) | Other figures | Result |
+|---|---|---|---|---|
+| tuned LO stage, switches of six times the area, injected transfer (kept) | 7.19 | 8.17 (ff_v162_t105_rlow_clow) | 6.28 dB at tt, least IIP3 -11.5 dBm over the sweep | met, every corner under the 9.5 dB aim |
+
+The figures come from `signoff sim signoff/dolmen_rx.toml model` at the specification's corners and meas/corners.py with the model bench at all 64 sweep corners on 2026-12-25 (extracted core, as `make model_corners` runs it). At the worst corner the two switches hold 1.03 of the noise factor, the LO buffer 0.07 and the tank coil under 0.01 (7.36, 2.25 and the returns' 4.07 before), and M1, the IF loads and Lg lead. The injected transfer reads -0.55 to +0.02 dB from the frozen phases' at the specification's corners. The row is met and leaves signoff/pending.
