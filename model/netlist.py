@@ -214,16 +214,22 @@ def instance_nets(line):
     return words[1:-1], words[-1].lower()
 
 
+def cell_nets(text, top, cell):
+    """rx_top's net on each port of its one instance of cell."""
+    cells, level = Netlist(text), Netlist(top)
+    ports = cells.ports(cell)
+    instances = [instance_nets(line)[0] for _, line in level.body("rx_top")
+                 if line[:1].lower() == "x" and instance_nets(line)[1] == cell]
+    if len(instances) != 1 or len(instances[0]) != len(ports):
+        raise ModelError(f"rx_top does not hold one whole {cell}")
+    return dict(zip(ports, instances[0]))
+
+
 def tank_coils(text, top):
     """The coil instances of rx_top from vdd to the LO buffer's lo_p and lo_n,
     as {port: (coil, index of the port's terminal, top's net there)}."""
-    cells, level = Netlist(text), Netlist(top)
-    ports = cells.ports("lo_buffer")
-    buffers = [instance_nets(line)[0] for _, line in level.body("rx_top")
-               if line[:1].lower() == "x" and instance_nets(line)[1] == "lo_buffer"]
-    if len(buffers) != 1 or len(buffers[0]) != len(ports):
-        raise ModelError("rx_top does not hold one whole LO buffer")
-    nets = dict(zip(ports, buffers[0]))
+    level = Netlist(top)
+    nets = cell_nets(text, top, "lo_buffer")
 
     found = {}
     for _, line in level.body("rx_top"):
@@ -244,25 +250,14 @@ def tank_coils(text, top):
 
 def gate_nodes(text, top):
     """The switch gates' nodes under rx_top's instance, by the core's LO ports lo_p and lo_n."""
-    cells, level = Netlist(text), Netlist(top)
-    ports = cells.ports("rx_core")
-    cores = [instance_nets(line)[0] for _, line in level.body("rx_top")
-             if line[:1].lower() == "x" and instance_nets(line)[1] == "rx_core"]
-    if len(cores) != 1 or len(cores[0]) != len(ports):
-        raise ModelError("rx_top does not hold one whole rx_core")
-    nets = dict(zip(ports, cores[0]))
+    nets = cell_nets(text, top, "rx_core")
     return {port: f"xdut.{nets[port]}" for port in ("lo_p", "lo_n")}
 
 
 def switch_gate_resistors(text, top):
     """Noise-entry names of rx_top's resistors from the tank to the core's LO ports."""
-    cells, level = Netlist(text), Netlist(top)
-    ports = cells.ports("rx_core")
-    cores = [instance_nets(line)[0] for _, line in level.body("rx_top")
-             if line[:1].lower() == "x" and instance_nets(line)[1] == "rx_core"]
-    if len(cores) != 1 or len(cores[0]) != len(ports):
-        raise ModelError("rx_top does not hold one whole rx_core")
-    nets = dict(zip(ports, cores[0]))
+    level = Netlist(top)
+    nets = cell_nets(text, top, "rx_core")
     found = []
     for port in ("lo_p", "lo_n"):
         names = [line.split()[0].lower() for _, line in level.body("rx_top")
