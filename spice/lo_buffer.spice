@@ -35,10 +35,10 @@ XRgd  g_cm   vss    vss  sky130_fd_pr__res_high_po  w=0.35  l=78
 XCgm  g_cm   vss    sky130_fd_pr__cap_mim_m3_1  w=16  l=16
 
 * second stage, 20 reference copies, tuned load
-* The centre-tapped coil from lo_p to lo_n, tapped at vdd, lies off the core,
-* in rx_top, and the drains drive the switch gates directly, so at the IF the gates see only the
-* coils' few ohms. The tank swings the drains up to 1.2 V above vdd at 1.98 V
-* and 105 C, so cascodes with their gates at vdd take that swing off M9 and M10.
+* The centre-tapped coil (rx_top, off the core) ties lo_p and lo_n to vdd,
+* and the drains drive the switch gates directly, so at the IF the gates see
+* only the coil's few ohms. The drains swing up to 1.1 V above vdd at 105 C,
+* so cascodes with their gates at vdd take that swing off M9 and M10.
 XM9   c9     g9     s2   vss  sky130_fd_pr__nfet_01v8  w=36  l=0.15  nf=12  ad=5.22 as=6.09 pd=39.5 ps=46.1
 XM10  c10    g10    s2   vss  sky130_fd_pr__nfet_01v8  w=36  l=0.15  nf=12  ad=5.22 as=6.09 pd=39.5 ps=46.1
 XM12  lo_n   vdd    c9   vss  sky130_fd_pr__nfet_01v8  w=48  l=0.15  nf=16  ad=6.96 as=7.83 pd=52.6 ps=59.2   $ wide, for a low Vgs under the drain's swing
