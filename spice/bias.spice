@@ -37,7 +37,7 @@ XRl1   nlna   vb_lna vss    sky130_fd_pr__res_high_po  w=5.73  l=2              
 XCl1   vb_lna vss    sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * transconductor replica, M3 over 25.6, with 25.6 times the loss of Lsm
-* M3's drain sits a switch Vgs below vdd, where the switch gates return, so
+* M3's drain sits a switch Vgs below vdd, where the switch gates sit at DC, so
 * the replica's drain is held there by a switch replica. A resistor shifts its
 * gate down from the switch replica's drain, fed by 50 uA more from the pmos.
 XM4r   nsw    vdd    m3r_d  vss  sky130_fd_pr__nfet_01v8  w=6    l=0.6  nf=1  ad=1.74 as=1.74 pd=12.6 ps=12.6   $ a switch at its mean density, W/L at 1/16
