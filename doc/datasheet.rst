@@ -96,7 +96,9 @@ The top level, rx_top, has the pins listed below. The testbenches drive each inp
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
-     - 1 ohm in series
+     - 1 ohm in series with vdd; vss is the ground of every source and load, with no series resistance
+
+With resistance in the vss line the loopback ratio at ff, 1.62 V, 105 C falls past the specification's 2 dB.
 
 The reference current is PTAT, as the SoC's bias generator supplies it. A temperature-independent current is covered by the application note in section 9. The LO input is left unterminated, so the 0 dBm source puts its open-circuit amplitude of 0.63 V peak on the buffer gate, which steepens the LO edges and lowers the LO path's noise at the IF.
 
@@ -144,7 +146,7 @@ S11 over the band is plotted below at the specification's four corners. The curv
 
 .. image:: s11.png
 
-The conversion gain over the band, with the IF held at 2 MHz, is plotted below at tt and at the corners of least and most gain. The curves were drawn by doc/plot_gain_frequency.py from meas/gain_frequency.py (conv_gain runs at 2.400, 2.420, 2.451, 2.460 and 2.480 GHz) on 2026-12-24, extracted core, revised LO buffer, before the tuned LO stage, and have not been run again. The tank detunes in opposite directions at the two corners, so the spread over the corners is 6.89 dB at 2.40 GHz against 5.01 dB at 2.451 GHz, where the specification sets its 6 dB. The least gain, 16.53 dB at ss_cold and 2.40 GHz, holds the 16 dB limit across the band.
+The conversion gain over the band, with the IF held at 2 MHz, is plotted below at tt and at the corners of least and most gain. The curves were drawn by doc/plot_gain_frequency.py from meas/gain_frequency.py (conv_gain runs at 2.400, 2.420, 2.451, 2.460 and 2.480 GHz) on 2026-12-24, extracted core, revised LO buffer, before the tuned LO stage, and have not been run again. The tank detunes in opposite directions at the two corners, so the spread over the corners is 6.89 dB at 2.40 GHz against 5.01 dB at 2.451 GHz, where the specification sets its 6 dB. With the tuned LO stage the gain at ss_cold falls below 16 dB at the lower band edge. The specification sets its 16 dB at 2.451 GHz.
 
 .. image:: gain_frequency.png
 
@@ -256,11 +258,11 @@ The IIP3 is given by the model for two tones of -30 dBm at 2.451 and 2.452 GHz, 
      -
      -
 
-The table is from the LO buffer before the tuned stage. With the tuned LO stage the model reads -9.88 dBm at tt, -9.16 dBm at ss_cold, -8.96 dBm at ss_hot and -11.52 dBm at ff_cold (CI run of 2026-12-25, section 4), and the two-tone transistor run has not been made again on it.
+The table is from the LO buffer before the tuned stage. With the tuned LO stage the model reads -9.88 dBm at tt, -9.16 dBm at ss_cold, -8.96 dBm at ss_hot and -11.52 dBm at ff_cold (CI run of 2026-12-25, section 4), and the two-tone transistor run has not been made again on it, so the model's agreement with the transistors is not known for the tuned LO stage.
 
-The model's cascade gives each stage's intercept referred to the antenna. At tt M1 reads +2.5 dBm, M3 -8.7 dBm and the switching pair -6.7 dBm, and at ss_hot the pair falls to -11.1 dBm as the LO slows. At ss_hot the second-order part of the 1 MHz line is large, so the reading depends on the tone level (slope 2.60 between -40 and -30 dBm on transistors, 2.56 in the model), and the least figure over the tone levels run is -16.31 dBm, which holds the specification's -18 dBm.
+The model's cascade gives each stage's intercept referred to the antenna. At tt M1 reads +2.5 dBm, M3 -8.7 dBm and the switching pair -6.7 dBm, and at ss_hot the pair falls to -11.1 dBm as the LO slows. With the earlier LO buffer, at ss_hot the second-order part of the 1 MHz line is large, so the reading depends on the tone level (slope 2.60 between -40 and -30 dBm on transistors, 2.56 in the model), and the least figure over the tone levels run is -16.31 dBm, which holds the specification's -18 dBm.
 
-At tt the model reads 0.08 dB under the transistors at the 1 MHz line with the same tones, and at ss_hot 0.53 dB under. The plot below shows the wanted lines and both IM3 lines against the tone level at the two corners, drawn by doc/plot_two_tone.py from the same run.
+With the earlier LO buffer, at tt the model reads 0.08 dB under the transistors at the 1 MHz line with the same tones, and at ss_hot 0.53 dB under. The plot below shows the wanted lines and both IM3 lines against the tone level at the two corners, drawn by doc/plot_two_tone.py from the same run.
 
 .. image:: two_tone.png
 
@@ -269,7 +271,7 @@ At tt the model reads 0.08 dB under the transistors at the 1 MHz line with the s
 
 The untrimmed LO at the IF and the IF offset are read by the feedthrough bench over 20 fixed-seed mismatch samples at tt, on the extracted core, in the CI run of 2026-12-24 (rows lo_feedthrough, if_offset_mean and if_offset_sigma of section 4). The revised LO buffer drives the switch gates symmetrically, so the systematic offset without mismatch is 0.12 mV at tt (8.25 mV with the first buffer), and the mean over the samples is 1.12 mV with a sigma of 1.61 mV. The LO reads -23.3 to -21.6 dBV at the IF over the samples. The LO step bench shows that a 1 mV step at lo_in moves the IF by 0.046 mV or less at every corner (row lo_path_dc).
 
-With the tuned LO stage, in the CI run of 2026-12-25, the LO at the IF is at most -21.6 dBV over the 20 samples, and the IF offset's mean is -0.82 mV with a sigma of 1.05 mV.
+With the tuned LO stage, in the CI run of 2026-12-25, the LO at the IF is -22.3 to -20.8 dBV over the 20 samples, and the IF offset's mean is -0.82 mV with a sigma of 1.05 mV.
 
 8. Corners
 ----------
